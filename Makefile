@@ -7,8 +7,9 @@ CORNER ?= tt
 
 LEAVES := hb_bitcell hb_column hb_sense hb_regulator hb_footer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+DRAWN := hb_regulator hb_footer
 
-.PHONY: all build netlist synth generated retain sim test sequencer_reset sequencer_flow signoff clean
+.PHONY: all build netlist synth layout rules generated retain sim test sequencer_reset sequencer_flow signoff crossings clean
 
 all: build
 
@@ -20,6 +21,14 @@ build/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl $*
 
 synth: build/synth/hb_sequencer.spice
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl scripts/layout.tcl
+	$(TCLSH) scripts/layout.tcl $*
+
+rules: layout
+	$(TCLSH) scripts/rules.tcl --limit 0 $(DRAWN:%=build/layout/%.gds)
 
 build/synth/hb_sequencer.v: rtl/hb_sequencer.sv scripts/synth.tcl
 	mkdir -p build/synth
@@ -51,8 +60,11 @@ sequencer_reset:
 sequencer_flow: build/synth/hb_sequencer.v
 	$(TCLSH) scripts/sequencer_flow.tcl
 
-signoff: build
+signoff: build layout
 	$(TCLSH) scripts/signoff_all.tcl
+
+crossings: build layout
+	$(TCLSH) scripts/crossings.tcl
 
 clean:
 	rm -rf build

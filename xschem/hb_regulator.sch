@@ -47,49 +47,49 @@ C {lab_pin.sym} -620 -460 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} -580 -430 0 1 {name=l15 lab=floor_shift}
 C {lab_pin.sym} -580 -460 0 1 {name=l16 lab=VDDR}
 T {0.5 nA into the floor generator} -490 -480 0 0 0.2 0.2 {}
-T {input pair: narrow and long, so its current density is far above the sink's} 800 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -850 0 0 {name=MIN1 l=12u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.057p as=0.057p pd=0.98u ps=0.98u
+T {input pair: 2 x 0.3/24 um, long for matching, narrow for a high current density} 800 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -850 0 0 {name=MIN1 l=24u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.057p as=0.114p pd=0.68u ps=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 920 -880 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 880 -850 0 0 {name=l18 lab=VSENSE}
 C {lab_pin.sym} 920 -820 0 1 {name=l19 lab=mirror}
 C {lab_pin.sym} 920 -850 0 1 {name=l20 lab=VDDR}
 T {senses VVSS on the mirror side, so the output follows VVSS} 1010 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -720 0 0 {name=MIN2 l=12u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.057p as=0.057p pd=0.98u ps=0.98u
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -720 0 0 {name=MIN2 l=24u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.057p as=0.114p pd=0.68u ps=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 920 -750 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 880 -720 0 0 {name=l22 lab=reference}
 C {lab_pin.sym} 920 -690 0 1 {name=l23 lab=sink_gate}
 C {lab_pin.sym} 920 -720 0 1 {name=l24 lab=VDDR}
 T {selected reference} 1010 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -590 0 0 {name=MLOAD1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=0.6p as=0.6p pd=4.6u ps=4.6u
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -590 0 0 {name=MLOAD1 l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=0.38p as=0.76p pd=2.38u ps=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 920 -620 0 1 {name=l25 lab=mirror}
 C {lab_pin.sym} 880 -590 0 0 {name=l26 lab=mirror}
 C {lab_pin.sym} 920 -560 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 920 -590 0 1 {name=l28 lab=VSS}
-T {thick-oxide load: a thin-oxide NMOS leaks more than 0.5 nA at 0 V gate at ff 70 C} 1010 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -460 0 0 {name=MLOAD2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=0.6p as=0.6p pd=4.6u ps=4.6u
+T {thick-oxide loads, 32 um2 each: their mismatch sets most of the regulator offset} 1010 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -460 0 0 {name=MLOAD2 l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=0.38p as=0.76p pd=2.38u ps=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 920 -490 0 1 {name=l29 lab=sink_gate}
 C {lab_pin.sym} 880 -460 0 0 {name=l30 lab=mirror}
 C {lab_pin.sym} 920 -430 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 920 -460 0 1 {name=l32 lab=VSS}
-T {sink: two stacked 10 um devices at the shortest channel, the lowest leakage at 0 V gate} -700 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -270 0 0 {name=MSINK1 l=0.13u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.95p as=1.14p pd=11.9u ps=14.3u
+T {sink: two stacked 2.5 um devices, small so that its gate sits above 0.15 V at ff 70 C} -700 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -270 0 0 {name=MSINK1 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.2375p as=0.285p pd=3.45u ps=4.15u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} -580 -300 0 1 {name=l33 lab=VVSS}
 C {lab_pin.sym} -620 -270 0 0 {name=l34 lab=sink_gate}
 C {lab_pin.sym} -580 -240 0 1 {name=l35 lab=sink_mid}
 C {lab_pin.sym} -580 -270 0 1 {name=l36 lab=VSS}
 T {the stack halves the drain-induced loss of gain} -490 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -140 0 0 {name=MSINK2 l=0.13u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.95p as=1.14p pd=11.9u ps=14.3u
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -140 0 0 {name=MSINK2 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.2375p as=0.285p pd=3.45u ps=4.15u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} -580 -170 0 1 {name=l37 lab=sink_mid}
 C {lab_pin.sym} -620 -140 0 0 {name=l38 lab=sink_gate}
@@ -108,16 +108,16 @@ C {lab_pin.sym} -620 50 0 0 {name=l44 lab=floor_shift}
 C {lab_pin.sym} -580 80 0 1 {name=l45 lab=floor_replica}
 C {lab_pin.sym} -580 50 0 1 {name=l46 lab=VSS}
 T {level shift, matched to MFLOOR} -490 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 180 0 0 {name=MREP1 l=0.13u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.95p as=1.14p pd=11.9u ps=14.3u
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 180 0 0 {name=MREP1 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.2375p as=0.285p pd=3.45u ps=4.15u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} -580 150 0 1 {name=l47 lab=floor_replica}
 C {lab_pin.sym} -620 180 0 0 {name=l48 lab=floor_replica}
 C {lab_pin.sym} -580 210 0 1 {name=l49 lab=replica_mid}
 C {lab_pin.sym} -580 180 0 1 {name=l50 lab=VSS}
 T {replica of MSINK1} -490 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 310 0 0 {name=MREP2 l=0.13u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.95p as=1.14p pd=11.9u ps=14.3u
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 310 0 0 {name=MREP2 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.2375p as=0.285p pd=3.45u ps=4.15u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} -580 280 0 1 {name=l51 lab=replica_mid}
 C {lab_pin.sym} -620 310 0 0 {name=l52 lab=floor_replica}
