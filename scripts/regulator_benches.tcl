@@ -45,11 +45,11 @@ proc reference {suffix ramped} {
     return $lines
 }
 
-# Supplies and logic pins of one copy, either steady or ramped from 0 V
+# Supplies of one copy, either steady or ramped from 0 V, and its logic pins through kit cells
 proc supplies {suffix ramped} {
     global ramp
     set lines {}
-    foreach {name level} {vdd {vdd} vddr {vdd} vddd {vdd} deep_src {deep*vdd} deep_n_src {(1-deep)*vdd} sleep_src {vdd}} {
+    foreach {name level} {vdd {vdd} vddr {vdd} vddd {vdd} deep_src {deep*vdd} sleep_src {vdd}} {
         if {$ramped} {
             set value "pwl(0 0 [fmt $ramp] {$level})"
         } else {
@@ -57,10 +57,10 @@ proc supplies {suffix ramped} {
         }
         lappend lines "v$name$suffix $name$suffix 0 $value"
     }
-    lappend lines "rdeep$suffix deep_src$suffix deep$suffix 10k"
-    lappend lines "rdeep_n$suffix deep_n_src$suffix deep_n$suffix 10k"
-    lappend lines "rsleep$suffix sleep_src$suffix sleep$suffix 10k"
-    lappend lines "rpre$suffix sleep_src$suffix pre_n$suffix 10k"
+    lappend lines "xdeep$suffix deep$suffix deep_src$suffix vddd$suffix 0 sg13g2_buf_1"
+    lappend lines "xdeep_n$suffix deep_n$suffix deep$suffix vddd$suffix 0 sg13g2_inv_1"
+    lappend lines "xsleep$suffix sleep$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
+    lappend lines "xpre$suffix pre_n$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
     return $lines
 }
 
@@ -83,22 +83,30 @@ proc load {suffix} {
     return $lines
 }
 
-# Cell states, one line per row
+# Cell states, one line per row, the low node left free where low is empty
 proc cells {suffix command high low} {
     global rows columns
     set lines {}
     for {set r 0} {$r < $rows} {incr r} {
         set words {}
         for {set c 0} {$c < $columns} {incr c} {
-            if {[bit $r $c]} {
-                lappend words "v(xarray$suffix.q_${r}_$c)=$high v(xarray$suffix.qb_${r}_$c)=$low"
-            } else {
-                lappend words "v(xarray$suffix.q_${r}_$c)=$low v(xarray$suffix.qb_${r}_$c)=$high"
+            set nodes [list xarray$suffix.q_${r}_$c xarray$suffix.qb_${r}_$c]
+            if {![bit $r $c]} {
+                set nodes [lreverse $nodes]
+            }
+            lappend words "v([lindex $nodes 0])=$high"
+            if {$low ne ""} {
+                lappend words "v([lindex $nodes 1])=$low"
             }
         }
         lappend lines "$command [join $words]"
     }
     return $lines
+}
+
+# Larger of two vector expressions, as ngspice's max() takes one vector
+proc larger {x y} {
+    return "($x)*(($x) ge ($y)) + ($y)*(($x) lt ($y))"
 }
 
 proc write_deck {path lines} {
@@ -120,8 +128,11 @@ lappend deck "xregulator vvss vsense vrefl vrefd deep deep_n ibias vddr 0 hb_reg
 lappend deck "xfooter vvss sleep vdd 0 hb_footer"
 lappend deck "vloop vsense vvss dc 0 ac 1" ""
 lappend deck "* array and columns in retention" {*}[load ""] ""
-lappend deck "* checkerboard, with the low side at the deep level"
-lappend deck {*}[cells "" .nodeset 1.1 0.4] ".nodeset v(vvss)=0.4" ""
+# Start Newton at the stored data and the driven pin levels, because an operating point that
+# falls back to gmin stepping loses the node sets and leaves cells at their metastable point.
+lappend deck "* checkerboard, with the low side at the deep level, and the driven pins"
+lappend deck {*}[cells "" .nodeset 1.1 0.4] ".nodeset v(vvss)=0.4"
+lappend deck ".nodeset v(deep)={deep*vdd} v(deep_n)={(1-deep)*vdd} v(sleep)={vdd} v(pre_n)={vdd}" ""
 lappend deck ".control"
 foreach {mode value level} {deep 1 vrefd light 0 vrefl} {
     lappend deck "* measure the $mode-mode loop" "alterparam deep=$value" "reset" "op"
@@ -154,6 +165,9 @@ write_deck [file join $out_dir stability.sp] $deck
 # Write the start-up bench: copy a powers up from 0 V, copy b starts from the clamp level
 set deck [header "Hushbank regulator start-up from 0 V and from the clamp level"]
 lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1" ""
+# Lower gmin, because with the default the time step of the steady copy collapses
+# on a kit buffer's internal node a few microseconds in.
+lappend deck ".options gmin=1e-15" ""
 foreach {suffix ramped what} {_a 1 "powered up from 0 V" _b 0 "started from the clamp level"} {
     lappend deck "* copy $what" {*}[supplies $suffix $ramped] {*}[reference $suffix $ramped]
     lappend deck "xregulator$suffix vvss$suffix vvss$suffix vrefl$suffix vrefd$suffix deep$suffix deep_n$suffix ibias$suffix vddr$suffix 0 hb_regulator"
@@ -169,13 +183,9 @@ lappend deck {*}[cells _b .nodeset 1.1 [fmt $clamp_level]] ""
 set from [fmt [expr {$stop - $level_window}]]
 set to [fmt $stop]
 lappend deck ".control"
-foreach {mode value} {deep 1 light 0} {
+foreach {mode value reference} {deep 1 vrefd light 0 vrefl} {
     lappend deck "* start in $mode mode" "alterparam deep=$value" "reset"
     lappend deck "tran 0.1u $to 0 0.5u"
-    lappend deck "meas tran level_${mode}_a avg v(vvss_a) from=$from to=$to"
-    lappend deck "meas tran level_${mode}_b avg v(vvss_b) from=$from to=$to"
-    lappend deck "meas tran peak_${mode}_a max v(vvss_a) from=0 to=$to"
-    lappend deck "let vvss_${mode}_mv = 1000*level_${mode}_a" "print vvss_${mode}_mv"
     lappend deck "* refuse a run that left cells metastable"
     foreach copy {a b} {
         lappend deck "meas tran supply_${mode}_$copy avg i(vvdd_$copy) from=$from to=$to"
@@ -184,18 +194,114 @@ foreach {mode value} {deep 1 light 0} {
         lappend deck "  echo \"Error: the array of copy $copy draws crowbar current in $mode mode\""
         lappend deck "end"
     }
-    lappend deck "* record the larger distance of the two copies from their own levels"
-    lappend deck "let error_${mode}_a = abs(v(vvss_a) - level_${mode}_a)"
-    lappend deck "let error_${mode}_b = abs(v(vvss_b) - level_${mode}_b)"
-    lappend deck "let worst_$mode = error_${mode}_a*(error_${mode}_a ge error_${mode}_b) + error_${mode}_b*(error_${mode}_a lt error_${mode}_b)"
+    lappend deck "* judge each copy against its own reference, the worse of the two at each time"
+    lappend deck "let error_${mode}_a = v(vvss_a) - v(${reference}_a)"
+    lappend deck "let error_${mode}_b = v(vvss_b) - v(${reference}_b)"
+    lappend deck "let worst_$mode = [larger abs(error_${mode}_a) abs(error_${mode}_b)]"
     lappend deck "let zero_$mode = 0*worst_$mode"
     lappend deck "wrdata startup_$mode.txt worst_$mode zero_$mode"
-    lappend deck "set peak_$mode = \$&peak_${mode}_a"
+    lappend deck "* final level of each copy against its reference"
+    foreach copy {a b} {
+        lappend deck "meas tran final_${mode}_$copy avg error_${mode}_$copy from=$from to=$to"
+    }
+    lappend deck "let level_error_${mode}_mv = 1000*([larger abs(final_${mode}_a) abs(final_${mode}_b)])"
+    lappend deck "print level_error_${mode}_mv"
+    # Copy b starts at the clamp level, so its peak is taken from its first arrival
+    # within 15 mV of the level, where a copy that never arrives keeps the clamp level.
+    lappend deck "* peak over both copies, copy b from its first arrival near the level"
+    lappend deck "meas tran peak_${mode}_a max v(vvss_a) from=0 to=$to"
+    lappend deck "let arrival_${mode}_b = 0"
+    lappend deck "let above_${mode}_b = error_${mode}_b - 0.015"
+    lappend deck "meas tran arrival_${mode}_b when above_${mode}_b=0 fall=1"
+    lappend deck "meas tran peak_${mode}_b max v(vvss_b) from=\$&arrival_${mode}_b to=$to"
+    lappend deck "let peak_${mode}_mv = 1000*([larger peak_${mode}_a peak_${mode}_b])"
+    lappend deck "set peak_$mode = \$&peak_${mode}_mv"
 }
-lappend deck "* report the overshoot of the start from 0 V"
+lappend deck "* report the larger peak of the two modes"
 lappend deck "* The two modes ran in separate plots, so their peaks are carried in variables."
 lappend deck "let peak_deep = \$peak_deep" "let peak_light = \$peak_light"
-lappend deck "let vvss_peak_mv = 1000*(peak_deep*(peak_deep ge peak_light) + peak_light*(peak_deep lt peak_light))"
+lappend deck "let vvss_peak_mv = [larger peak_deep peak_light]"
 lappend deck "print vvss_peak_mv"
 lappend deck ".endc" ".end"
 write_deck [file join $out_dir startup.sp] $deck
+
+# Write the hold bench: the levels that the loop holds with the array as load, deep and light,
+# and the hold and read butterflies of one more cell
+set settle_stop 6e-6
+set window 2e-6
+set deck [header "Hushbank regulator levels, hold and read margin of one cell"]
+lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40" ""
+# Skip the direct Newton attempt, which never converges from the stored data and costs
+# a quarter of the run before gmin stepping takes over.
+lappend deck ".options noopiter" ""
+lappend deck "* supplies" "vvdd vdd 0 {vdd}" "vvddr vddr 0 {vdd}" "vvddd vddd 0 {vdd}" ""
+lappend deck "* always-on reference" {*}[reference "" 0] ""
+lappend deck "* mode pin, footer open, precharge off"
+lappend deck "vdeep_src deep_src 0 {vdd}"
+lappend deck "xdeep deep deep_src vddd 0 sg13g2_buf_1" "xdeep_n deep_n deep vddd 0 sg13g2_inv_1"
+lappend deck "vsleep_src sleep_src 0 {vdd}" "xsleep pre_n sleep_src vddd 0 sg13g2_buf_1"
+lappend deck "xregulator vvss vvss vrefl vrefd deep deep_n ibias vddr 0 hb_regulator"
+lappend deck "xfooter vvss pre_n vdd 0 hb_footer" ""
+lappend deck "* array and columns in retention" {*}[load ""] ""
+lappend deck "* cell under test on its own VVSS branch, bitlines at VDD, its nodes forced in turn"
+lappend deck "vwl_test wl_test 0 0"
+lappend deck "xtest vdd vdd wl_test q_test qb_test vdd vvss_test 0 hb_bitcell"
+lappend deck "rtie vvss vvss_test 1e-3"
+foreach node {vvss q qb} {
+    lappend deck "vforce_$node force_$node 0 0" "rforce_$node force_$node [expr {$node eq "vvss" ? "vvss_test" : "${node}_test"}] 1e12"
+}
+lappend deck ""
+# Set only the high node of each cell, so that the operating point closes the loop
+# and finds VVSS, where a forced low node would hold VVSS and leave the OTA open.
+lappend deck "* stored data, high nodes only"
+lappend deck {*}[cells "" .ic {{vdd}} ""] ".ic v(q_test)={vdd}"
+set line ".ic"
+for {set c 0} {$c < $columns} {incr c} {
+    append line " v(bl$c)={vdd} v(blb$c)={vdd}"
+}
+lappend deck $line ""
+
+# Settle the loop from the operating point, take its level and refuse one still moving
+proc level {mode reference} {
+    global settle_stop window
+    set early_from [fmt [expr {$settle_stop - 3 * $window}]]
+    set early_to [fmt [expr {$settle_stop - 2 * $window}]]
+    set late_from [fmt [expr {$settle_stop - $window}]]
+    set to [fmt $settle_stop]
+    set lines [list "* settle the loop in $mode mode and take its level" "tran 0.2u $to 0 0.5u"]
+    lappend lines "meas tran ${mode}_early avg v(vvss) from=$early_from to=$early_to"
+    lappend lines "meas tran ${mode}_late avg v(vvss) from=$late_from to=$to"
+    lappend lines "meas tran ${mode}_reference avg v($reference) from=$late_from to=$to"
+    lappend lines "meas tran ${mode}_supply avg i(vvdd) from=$late_from to=$to"
+    lappend lines "let vvss_${mode}_mv = 1000*${mode}_late"
+    lappend lines "let offset_${mode}_mv = 1000*(${mode}_late - ${mode}_reference)"
+    lappend lines "let drift_${mode}_mv = 1000*(${mode}_late - ${mode}_early)"
+    lappend lines "let array_${mode}_na = -1e9*${mode}_supply"
+    lappend lines "print vvss_${mode}_mv offset_${mode}_mv drift_${mode}_mv array_${mode}_na"
+    lappend lines "if abs(drift_${mode}_mv) gt 0.5"
+    lappend lines "  echo \"Error: VVSS still moves at the end of the $mode-mode window\""
+    lappend lines "end"
+    lappend lines "if array_${mode}_na gt 1000"
+    lappend lines "  echo \"Error: the array draws crowbar current in $mode mode\""
+    lappend lines "end"
+    return $lines
+}
+
+lappend deck ".control" {*}[level deep vrefd]
+lappend deck "let vhold = deep_late" "let vmax = v(vdd)\[0\]"
+lappend deck "* Keep the sweep end in a variable, because the vectors of the tran plot are gone once a dc plot is current"
+lappend deck "set sweep_end = \$&vmax" ""
+lappend deck "* Hold the test cell's VVSS at the deep level just found, because the crowbar"
+lappend deck "* current of a forced inverter would pull the nanoamp loop off its level."
+lappend deck "alter vforce_vvss dc = \$&vhold" "alter rforce_vvss 1e-3" "alter rtie 1e12"
+foreach {kind setup} {hold {} read {{alter vforce_vvss dc = 0} {alter vwl_test dc = $sweep_end}}} {
+    lappend deck "" "* sweep each inverter, $kind" {*}$setup
+    lappend deck "alter rforce_q 1e-3" "dc vforce_q 0 \$sweep_end 0.02" "wrdata ${kind}_a.txt v(qb_test)"
+    lappend deck "alter rforce_q 1e12" "alter rforce_qb 1e-3" "dc vforce_qb 0 \$sweep_end 0.02" "wrdata ${kind}_b.txt v(q_test)"
+    lappend deck "alter rforce_qb 1e12"
+}
+lappend deck "" "* release the cell under test and switch to light mode"
+lappend deck "alter vwl_test dc = 0" "alter rforce_vvss 1e12" "alter rtie 1e-3" "alter vdeep_src dc = 0"
+lappend deck {*}[level light vrefl]
+lappend deck ".endc" ".end"
+write_deck [file join $out_dir hold.sp] $deck

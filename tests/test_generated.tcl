@@ -64,7 +64,7 @@ lassign [run_script regulator_benches.tcl $regulator_scratch] code output
 if {$code != 0} {
     miss generated_regulator_benches "regulator_benches.tcl exit code $code: [string trim $output]"
 } else {
-    foreach deck {stability.sp startup.sp} {
+    foreach deck {hold.sp stability.sp startup.sp} {
         same_text generated_[file rootname $deck] [file join $regulator_scratch $deck] [file join $root benches $deck]
     }
 }
