@@ -229,6 +229,7 @@ write_deck [file join $out_dir startup.sp] $deck
 # and the hold and read butterflies of one more cell
 set settle_stop 6e-6
 set window 2e-6
+set quiet_sources {vvdd vvddr vvddd vsleep_src vrefl_src vrefd_src iibias vdeep_src}
 set deck [header "Hushbank regulator levels, hold and read margin of one cell"]
 lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40" ""
 # Skip the direct Newton attempt, which never converges from the stored data and costs
@@ -243,9 +244,9 @@ lappend deck "vsleep_src sleep_src 0 {vdd}" "xsleep pre_n sleep_src vddd 0 sg13g
 lappend deck "xregulator vvss vvss vrefl vrefd deep deep_n ibias vddr 0 hb_regulator"
 lappend deck "xfooter vvss pre_n vdd 0 hb_footer" ""
 lappend deck "* array and columns in retention" {*}[load ""] ""
-lappend deck "* cell under test on its own VVSS branch, bitlines at VDD, its nodes forced in turn"
-lappend deck "vwl_test wl_test 0 0"
-lappend deck "xtest vdd vdd wl_test q_test qb_test vdd vvss_test 0 hb_bitcell"
+lappend deck "* cell under test on its own supply and VVSS branch, bitlines at VDD, its nodes forced in turn"
+lappend deck "vvdd_test vdd_test 0 {vdd}" "vwl_test wl_test 0 0"
+lappend deck "xtest vdd_test vdd_test wl_test q_test qb_test vdd_test vvss_test 0 hb_bitcell"
 lappend deck "rtie vvss vvss_test 1e-3"
 foreach node {vvss q qb} {
     lappend deck "vforce_$node force_$node 0 0" "rforce_$node force_$node [expr {$node eq "vvss" ? "vvss_test" : "${node}_test"}] 1e12"
@@ -289,19 +290,30 @@ proc level {mode reference} {
 
 lappend deck ".control" {*}[level deep vrefd]
 lappend deck "let vhold = deep_late" "let vmax = v(vdd)\[0\]"
-lappend deck "* Keep the sweep end in a variable, because the vectors of the tran plot are gone once a dc plot is current"
-lappend deck "set sweep_end = \$&vmax" ""
+lappend deck "let light_level = v(vrefl_src)\[0\]" "let deep_level = v(vrefd_src)\[0\]"
+lappend deck "* Keep the levels in variables, because the vectors of the tran plot are gone once a dc plot is current"
+lappend deck "set sweep_end = \$&vmax" "set light_level = \$&light_level" "set deep_level = \$&deep_level" ""
 lappend deck "* Hold the test cell's VVSS at the deep level just found, because the crowbar"
 lappend deck "* current of a forced inverter would pull the nanoamp loop off its level."
 lappend deck "alter vforce_vvss dc = \$&vhold" "alter rforce_vvss 1e-3" "alter rtie 1e12"
+# Turn off everything but the cell under test for the sweeps, because the operating point of
+# each sweep then converges at once instead of gmin stepping the whole array, which halves the run.
+lappend deck "* switch off the array, regulator and pins while the cell under test is swept"
+foreach source $quiet_sources {
+    lappend deck "alter $source dc = 0"
+}
 foreach {kind setup} {hold {} read {{alter vforce_vvss dc = 0} {alter vwl_test dc = $sweep_end}}} {
     lappend deck "" "* sweep each inverter, $kind" {*}$setup
     lappend deck "alter rforce_q 1e-3" "dc vforce_q 0 \$sweep_end 0.02" "wrdata ${kind}_a.txt v(qb_test)"
     lappend deck "alter rforce_q 1e12" "alter rforce_qb 1e-3" "dc vforce_qb 0 \$sweep_end 0.02" "wrdata ${kind}_b.txt v(q_test)"
     lappend deck "alter rforce_qb 1e12"
 }
-lappend deck "" "* release the cell under test and switch to light mode"
-lappend deck "alter vwl_test dc = 0" "alter rforce_vvss 1e12" "alter rtie 1e-3" "alter vdeep_src dc = 0"
+lappend deck "" "* power the array again, release the cell under test and switch to light mode"
+foreach {source level} {vvdd {$sweep_end} vvddr {$sweep_end} vvddd {$sweep_end} vsleep_src {$sweep_end}
+        vrefl_src {$light_level} vrefd_src {$deep_level} iibias 1n} {
+    lappend deck "alter $source dc = $level"
+}
+lappend deck "alter vwl_test dc = 0" "alter rforce_vvss 1e12" "alter rtie 1e-3"
 lappend deck {*}[level light vrefl]
 lappend deck ".endc" ".end"
 write_deck [file join $out_dir hold.sp] $deck
