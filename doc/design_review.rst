@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were drawn, each time by reading the requirement and the plan and working concrete cases by hand. No circuit was simulated in either review, so the estimates in the failing cases are hand figures. The table keeps each case that held, the fix that went into the design, and the bench or run that covers it. The figures that the benches produce are in the README's results table.
+The plan was reviewed twice before the circuits were drawn, each time by reading the requirement and the plan and working concrete cases by hand. No circuit was simulated in either review, so the estimates in the DR and SR cases are hand figures. The first cut of the macro was then reviewed by reading its netlists, benches and generators and by runs on a copy of it, which gave the R cases. The table keeps each case that held, the fix that went into the design, and the bench or run that covers it. The figures that the benches produce are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,43 @@ The plan was reviewed twice before the circuits were drawn, each time by reading
      - medium
      - The write-driver sources are on VVSS, so a floating bitline never falls below the virtual ground. The leakage bench averages 150 us after entry and prints the bitline drift over its window.
      - leakage bench (bl_drift_deep_mv, bl_drift_light_mv)
+   * - R1
+     - The OTA's thick-oxide mirror loads (2 x 0.5 um) sit in weak inversion on 1 um2 each, so VVSS less its reference has a sigma of about 10 mV over 30 samples at tt, and about 30 mV at three sigma, twice the 15 mV band in which settling is judged.
+     - high
+     - The loads are 4 x 8 um in two fingers each and the input pair 0.6 x 24 um in two fingers, drawn common-centroid. The sink and its floor replica shrink to 2.5 um, so the sink gate sits above 0.15 V at ff and fs, 70 C, where the OTA output had left the loads' saturation and added 6 mV of systematic offset. The phase margin was rechecked on the extracted regulator.
+     - hold bench (offset_deep and offset_light rows, 15 mV at three sigma over 30 samples, every corner at 0 and 70 C), stability bench (pm_deep, pm_light)
+   * - R2
+     - The start-up bench judged each copy against its own final average and took the peak of one copy only, so a regulator parked at the clamp level passed both start-up rows.
+     - high
+     - Each copy is judged against its own reference, the peak is taken over both copies (copy b from its first arrival near the level), and the final level error is a figure with its own rows. A regulator whose reference select is wired to the wrong levels is planted as a fault.
+     - startup bench (startup_level_deep, startup_level_light rows), fault tests/faults/regulator_swapped_references.patch on startup_level_deep
+   * - R3
+     - The macro decks started every cell at the inverse of the retain benches' first write, so the access and wake benches measured cells that already held their data, and one read per retention compared against what the sense latches already held.
+     - medium
+     - Each bench starts from a state built from its own writes, and the reads are ordered so that every read word differs from the one before it in every bit.
+     - access, wake, retain_deep and retain_light benches
+   * - R4
+     - The sign-off run cost about 300 core-minutes, about 145 minutes on a 2-core machine, past CI's 120 minutes.
+     - high
+     - The hold bench sweeps its test cell with the array switched off, which halves its runs. The retention decks are being shortened, and the total stands in signoff/pending while it is over 200 core-minutes.
+     - the README's run-time table
+   * - R5
+     - The stability and start-up benches drove their logic pins through 10 kohm from ideal sources, and their operating points could land the matched array on its metastable point.
+     - medium
+     - The pins are driven by kit cells. The stability bench sets every cell node and the driven pin levels as node sets, so the operating point converges without gmin stepping, and it refuses an operating point that does not regulate or that draws crowbar current. The start-up bench runs with gmin at 1e-15, because with the default its time step collapses on a kit buffer's internal node.
+     - stability and startup benches at every corner
+   * - R6
+     - No bench read a mismatched cell. A cell ratio of 1.5 at fs, 1.08 V, 70 C was estimated to leave 40 to 70 mV of read margin at 3.6 sigma.
+     - medium
+     - The hold bench takes the read butterfly of its mismatched cell (wordline high, bitlines at VDD, VVSS at 0 V) in the same runs.
+     - hold bench (read_margin row, 30 mV at three sigma, every corner at 0 and 70 C)
+   * - R7
+     - The hold bench forced the cells' low nodes in its operating point, which held VVSS and left the OTA open, so in about half of the samples the sink gate started near 0.73 V and VVSS was still rising after 60 us.
+     - high
+     - Only the cells' high nodes are set, so the operating point closes the loop. The bench settles each level for 6 us, refuses a sample whose VVSS moves by more than 0.5 mV between two 2 us windows, and prints the level that it holds in deep and in light mode.
+     - hold bench, every run
+   * - R8
+     - The StrongARM kicks its bitline inputs by about 117 mV at ss.
+     - low
+     - Not reduced. The offset search feeds the amplifier through a bitline-like 50 kohm and 40 fF, so the kick is part of the measured offset, and the sense rows now run at every corner.
+     - sense_offset bench (sense_offset_sigma, sense_margin rows, every corner)
