@@ -45,11 +45,16 @@ proc reference {suffix ramped} {
     return $lines
 }
 
-# Supplies of one copy, either steady or ramped from 0 V, and its logic pins through kit cells
-proc supplies {suffix ramped} {
+# Supplies of one copy, either steady or ramped from 0 V, and its logic pins, through kit
+# cells or, where kit cells stall the start-up transient, through 10 kohm
+proc supplies {suffix ramped {drivers cells}} {
     global ramp
     set lines {}
-    foreach {name level} {vdd {vdd} vddr {vdd} vddd {vdd} deep_src {deep*vdd} sleep_src {vdd}} {
+    set pins {deep_src {deep*vdd} sleep_src {vdd}}
+    if {$drivers ne "cells"} {
+        lappend pins deep_n_src {(1-deep)*vdd}
+    }
+    foreach {name level} [concat {vdd {vdd} vddr {vdd} vddd {vdd}} $pins] {
         if {$ramped} {
             set value "pwl(0 0 [fmt $ramp] {$level})"
         } else {
@@ -57,10 +62,17 @@ proc supplies {suffix ramped} {
         }
         lappend lines "v$name$suffix $name$suffix 0 $value"
     }
-    lappend lines "xdeep$suffix deep$suffix deep_src$suffix vddd$suffix 0 sg13g2_buf_1"
-    lappend lines "xdeep_n$suffix deep_n$suffix deep$suffix vddd$suffix 0 sg13g2_inv_1"
-    lappend lines "xsleep$suffix sleep$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
-    lappend lines "xpre$suffix pre_n$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
+    if {$drivers eq "cells"} {
+        lappend lines "xdeep$suffix deep$suffix deep_src$suffix vddd$suffix 0 sg13g2_buf_1"
+        lappend lines "xdeep_n$suffix deep_n$suffix deep$suffix vddd$suffix 0 sg13g2_inv_1"
+        lappend lines "xsleep$suffix sleep$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
+        lappend lines "xpre$suffix pre_n$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
+    } else {
+        lappend lines "rdeep$suffix deep_src$suffix deep$suffix 10k"
+        lappend lines "rdeep_n$suffix deep_n_src$suffix deep_n$suffix 10k"
+        lappend lines "rsleep$suffix sleep_src$suffix sleep$suffix 10k"
+        lappend lines "rpre$suffix sleep_src$suffix pre_n$suffix 10k"
+    }
     return $lines
 }
 
@@ -130,8 +142,13 @@ lappend deck "vloop vsense vvss dc 0 ac 1" ""
 lappend deck "* array and columns in retention" {*}[load ""] ""
 # Start Newton at the stored data and the driven pin levels, because an operating point that
 # falls back to gmin stepping loses the node sets and leaves cells at their metastable point.
-lappend deck "* checkerboard, with the low side at the deep level, and the driven pins"
-lappend deck {*}[cells "" .nodeset 1.1 0.4] ".nodeset v(vvss)=0.4"
+lappend deck "* checkerboard, with the low side at the deep level, the bitlines at VDD and the driven pins"
+lappend deck {*}[cells "" .nodeset {{vdd}} 0.4] ".nodeset v(vvss)=0.4"
+set line ".nodeset"
+for {set c 0} {$c < $columns} {incr c} {
+    append line " v(bl$c)={vdd} v(blb$c)={vdd}"
+}
+lappend deck $line
 lappend deck ".nodeset v(deep)={deep*vdd} v(deep_n)={(1-deep)*vdd} v(sleep)={vdd} v(pre_n)={vdd}" ""
 lappend deck ".control"
 foreach {mode value level} {deep 1 vrefd light 0 vrefl} {
@@ -165,11 +182,8 @@ write_deck [file join $out_dir stability.sp] $deck
 # Write the start-up bench: copy a powers up from 0 V, copy b starts from the clamp level
 set deck [header "Hushbank regulator start-up from 0 V and from the clamp level"]
 lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1" ""
-# Lower gmin, because with the default the time step of the steady copy collapses
-# on a kit buffer's internal node a few microseconds in.
-lappend deck ".options gmin=1e-15" ""
 foreach {suffix ramped what} {_a 1 "powered up from 0 V" _b 0 "started from the clamp level"} {
-    lappend deck "* copy $what" {*}[supplies $suffix $ramped] {*}[reference $suffix $ramped]
+    lappend deck "* copy $what" {*}[supplies $suffix $ramped resistors] {*}[reference $suffix $ramped]
     lappend deck "xregulator$suffix vvss$suffix vvss$suffix vrefl$suffix vrefd$suffix deep$suffix deep_n$suffix ibias$suffix vddr$suffix 0 hb_regulator"
     lappend deck "xfooter$suffix vvss$suffix sleep$suffix vdd$suffix 0 hb_footer"
     lappend deck {*}[load $suffix] ""
