@@ -13,4 +13,8 @@ Fix
 
 scripts/gen_benches.tcl writes an ``.ic`` power-up state into every macro deck. Each cell starts at the inverse of the first data that the bench writes, so every first write must flip it, and each sense latch starts at 0. With it, the access deck at ss runs to the end with the default tolerances (access_ns 1.77 ns on the schematic, in a plain ngspice run of the deck that ``signoff sim`` had written).
 
-The same cause showed in the hold bench at ff. Its operating point, started from nodesets, put every cell of the array at about 0.87 V and drew 0.3 mA, so the loop held VVSS at 442 mV instead of its level. The bench now settles the loop in a 60 us transient from an ``.ic`` state and refuses to take a margin when the array draws more than 1 uA. Driving the logic pins of the stability and start-up benches through kit buffers instead of 10 kohm brought the same failure back at tt, so those benches keep their resistors for now, and signoff/pending lists it.
+The same cause showed in the hold bench at ff. Its operating point, started from nodesets, put every cell of the array at about 0.87 V and drew 0.3 mA, so the loop held VVSS at 442 mV instead of its level. The bench settles the loop in a transient from an ``.ic`` state and refuses to take a margin when the array draws more than 1 uA (doc/notes/hold_open_loop.rst has what its first ``.ic`` state got wrong).
+
+The stability bench drives its logic pins through kit cells. Its operating point is started from node sets on every cell node (the high node at the supply, the low node at the deep level) and on the driven pins, so that it converges without gmin stepping, which would drop the node sets. It still refuses an operating point that does not regulate or that draws crowbar current, and at sf, 1.32 V, 0 C (a crossing outside the locked corners) the light-mode point is refused.
+
+The start-up bench keeps its 10 kohm drivers. With kit buffers its transient stopped with "timestep too small" on a buffer's internal node 2 to 3 us in, just after the ramp of the powered-up copy ends. A gmin of 1e-15 cured one run and not the next, and a larger itl4, a smaller abstol, trapezoidal integration and rshunt did not help. signoff/pending lists it.
