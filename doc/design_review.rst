@@ -66,11 +66,11 @@ The plan was reviewed twice before the circuits were drawn, each time by reading
      - The macro decks started every cell at the inverse of the retain benches' first write, so the access and wake benches measured cells that already held their data, and one read per retention compared against what the sense latches already held.
      - medium
      - Each bench starts from a state built from its own writes, and the reads are ordered so that every read word differs from the one before it in every bit.
-     - access, wake, retain_deep and retain_light benches
+     - access at ss (the far cell flipped in the cycle before each read), wake, retain_deep and retain_light (every read differs in every bit from the one before, which scripts/gen_benches.tcl checks as it writes the decks)
    * - R4
      - The sign-off run cost about 300 core-minutes, about 145 minutes on a 2-core machine, past CI's 120 minutes.
      - high
-     - The hold bench sweeps its test cell with the array switched off, which halves its runs. The retention decks are being shortened, and the total stands in signoff/pending while it is over 200 core-minutes.
+     - The hold bench sweeps its test cell with the array switched off, which halves its runs. The retention decks clock 80 edges instead of 92 and count their read matches in the control section, and a retention run takes 9 to 11 minutes of one core instead of 12 to 15. The total stands in signoff/pending while it is over 200 core-minutes.
      - the README's run-time table
    * - R5
      - The stability and start-up benches drove their logic pins through 10 kohm from ideal sources, and their operating points could land the matched array on its metastable point.

@@ -6,13 +6,19 @@ set edge 100e-12
 set retention_time 210e-6
 set rows 16
 set columns 16
+set full_word 0xFFFF
 
 # Sequencer latency in clock edges, counted from the first edge after RET moves
-set entry_edges 6
-set exit_ready_edge 4
+set entry_edges 5
+set exit_ready_edge 5
 
 proc fmt {value} {
     return [format %.10g $value]
+}
+
+# Time in nanoseconds for source lines, ten digits so that edges stay distinct past 100 us
+proc ns {value} {
+    return "[format %.10g [expr {$value * 1e9}]]n"
 }
 
 proc rise_time {k} {
@@ -31,11 +37,23 @@ proc pattern_word {row inverse} {
     return $word
 }
 
-# Stimulus state: a list of (time value) changes for each input pin
+proc complement {word} {
+    global full_word
+    return [expr {~$word & $full_word}]
+}
+
+proc fail {message} {
+    puts stderr "gen_benches: $message"
+    exit 1
+}
+
+# Stimulus state: timed changes per input pin, clocked edges, and the accesses
 proc stimulus_reset {} {
-    global changes clock_edges
+    global changes clock_edges accesses phase
     array unset changes
     set clock_edges {}
+    set accesses {}
+    set phase start
     foreach pin {RST_N EN WE RET MODE} {
         set changes($pin) {}
     }
@@ -43,14 +61,20 @@ proc stimulus_reset {} {
     for {set i 0} {$i < 16} {incr i} { set changes(D$i) {} }
 }
 
+# Name the phase that the following changes belong to; each phase gets its own source lines
+proc phase {name} {
+    global phase
+    set phase $name
+}
+
 proc drive {pin time value} {
-    global changes
-    lappend changes($pin) [list $time $value]
+    global changes phase
+    lappend changes($pin) [list $time $value $phase]
 }
 
 # Set up an access for clock edge k, half a cycle ahead of it
 proc access {k write row word} {
-    global period columns
+    global period columns accesses
     set t [expr {$k * $period}]
     drive EN $t 1
     drive WE $t $write
@@ -62,6 +86,7 @@ proc access {k write row word} {
             drive D$c $t [expr {($word >> $c) & 1}]
         }
     }
+    lappend accesses [list $k $write $row $word]
 }
 
 proc idle {k} {
@@ -77,53 +102,164 @@ proc run_clock {first last} {
     }
 }
 
-# Piecewise-linear text of a logic pin, levels 0 and vdd
-proc pwl_of {pin} {
+# First clock edge after a time
+proc edge_after {time} {
+    global period
+    set k [expr {int(ceil(($time - $period / 2.0) / $period))}]
+    if {[rise_time $k] <= $time} {
+        incr k
+    }
+    return $k
+}
+
+# Start state and expected reads of the stimulus. Every written cell starts at the
+# inverse of its first write, rows never written hold the checkerboard, and the
+# sense latches start at the inverse of the first word read. Each read must differ
+# in every bit from the word before it, so that no read passes on a stale latch.
+proc plan_accesses {} {
+    global accesses rows start_words latch_word expected_reads
+    array unset start_words
+    for {set row 0} {$row < $rows} {incr row} {
+        set start_words($row) [pattern_word $row 0]
+    }
+    set seen {}
+    foreach access [lsort -integer -index 0 $accesses] {
+        lassign $access k write row word
+        if {$write && [lsearch -exact $seen $row] < 0} {
+            set start_words($row) [complement $word]
+            lappend seen $row
+        }
+    }
+
+    array set memory [array get start_words]
+    set expected_reads {}
+    set latch_word ""
+    foreach access [lsort -integer -index 0 $accesses] {
+        lassign $access k write row word
+        if {$write} {
+            set memory($row) $word
+            continue
+        }
+        if {$latch_word eq ""} {
+            set latch_word [complement $memory($row)]
+            set previous $latch_word
+        }
+        if {($memory($row) ^ $previous) != [complement 0]} {
+            fail "the read of row $row at edge $k repeats a bit of the word read before it"
+        }
+        lappend expected_reads [list $k $row $memory($row)]
+        set previous $memory($row)
+    }
+    if {$latch_word eq ""} {
+        set latch_word 0
+    }
+}
+
+# Source lines: one continuation line per phase, wrapped every few points
+proc source_lines {name node points {width 6}} {
+    set lines [list "$name $node 0 pwl("]
+    foreach group $points {
+        set line "+"
+        set count 0
+        foreach point $group {
+            if {$count == $width} {
+                lappend lines $line
+                set line "+"
+                set count 0
+            }
+            append line " $point"
+            incr count
+        }
+        lappend lines $line
+    }
+    lset lines end "[lindex $lines end])"
+    return $lines
+}
+
+proc level {value} {
+    return [expr {$value ? "{vdd}" : 0}]
+}
+
+# Piecewise-linear points of a logic pin, grouped by phase
+proc pin_points {pin} {
     global changes edge
-    set points [list "0 0"]
+    set groups {}
+    set group [list "0 0"]
+    set group_phase start
     set level 0
     foreach change [lsort -real -index 0 $changes($pin)] {
-        lassign $change time value
+        lassign $change time value phase
         if {$value == $level} {
             continue
         }
         # Start a pin that is driven at time 0 at its level
         if {$time <= 0} {
-            set points [list "0 [expr {$value ? {{vdd}} : 0}]"]
+            set group [list "0 [level $value]"]
             set level $value
             continue
         }
-        lappend points "[fmt $time] [expr {$level ? {{vdd}} : 0}]"
-        lappend points "[fmt [expr {$time + $edge}]] [expr {$value ? {{vdd}} : 0}]"
+        if {$phase ne $group_phase} {
+            lappend groups $group
+            set group {}
+            set group_phase $phase
+        }
+        lappend group "[ns $time] [level $level]" "[ns [expr {$time + $edge}]] [level $value]"
         set level $value
     }
-    return [join $points " "]
+    lappend groups $group
+    return $groups
 }
 
-proc clock_pwl {} {
-    global clock_edges edge period
-    set points [list "0 0"]
-    foreach k $clock_edges {
-        set t [rise_time $k]
-        set fall [expr {$t + $period / 2.0}]
-        lappend points "[fmt $t] 0" "[fmt [expr {$t + $edge}]] {vdd}"
-        lappend points "[fmt $fall] {vdd}" "[fmt [expr {$fall + $edge}]] 0"
+# Consecutive clocked edges as runs of (first last)
+proc clock_runs {} {
+    global clock_edges
+    set runs {}
+    foreach k [lsort -integer -unique $clock_edges] {
+        if {[llength $runs] > 0 && [lindex $runs end 1] == $k - 1} {
+            lset runs end 1 $k
+        } else {
+            lappend runs [list $k $k]
+        }
     }
-    return [join $points " "]
+    return $runs
 }
 
-# Initial state of every cell of an array instance: the checkerboard or its inverse,
-# with the high node at the supply and the low node at a given level
-proc stored_pattern {file instance inverse low} {
-    global rows columns
+# Clock: the edges that the bench needs, two a line, through a kit buffer.
+# Written as PWL because PULSE bursts stopped the retention decks with "timestep too
+# small" after the hold (doc/notes/pulse_clock_stop.rst).
+proc write_clock {file} {
+    global period edge
+    set groups [list [list "0 0"]]
+    foreach run [clock_runs] {
+        lassign $run first last
+        set group {}
+        for {set k $first} {$k <= $last} {incr k} {
+            set rise [rise_time $k]
+            set fall [expr {$rise + $period / 2.0}]
+            lappend group "[ns $rise] 0" "[ns [expr {$rise + $edge}]] {vdd}" "[ns $fall] {vdd}" "[ns [expr {$fall + $edge}]] 0"
+        }
+        lappend groups $group
+    }
+    foreach line [source_lines vclk_src clk_src $groups 8] {
+        puts $file $line
+    }
+    puts $file "xclk_buf clk clk_src vbench 0 sg13g2_buf_2"
+}
+
+# Stored state of every cell of an array instance, one .ic line per row
+proc stored_state {file instance} {
+    global rows columns start_words
     for {set row 0} {$row < $rows} {incr row} {
-        set word [pattern_word $row $inverse]
-        set line ".ic"
+        set word $start_words($row)
+        set points {}
         for {set c 0} {$c < $columns} {incr c} {
             set bit [expr {($word >> $c) & 1}]
-            append line " v($instance.q_${row}_$c)=[expr {$bit ? "{vdd}" : $low}] v($instance.qb_${row}_$c)=[expr {$bit ? $low : "{vdd}"}]"
+            lappend points "v($instance.q_${row}_$c)=[level $bit] v($instance.qb_${row}_$c)=[level [expr {!$bit}]]"
         }
-        puts $file $line
+        puts $file ".ic [join [lrange $points 0 3] " "]"
+        for {set c 4} {$c < $columns} {incr c 4} {
+            puts $file "+ [join [lrange $points $c [expr {$c + 3}]] " "]"
+        }
     }
 }
 
@@ -141,7 +277,8 @@ proc reference {file} {
 
 # Common deck body: supplies, references, drivers, the macro and its loads
 proc deck_body {file} {
-    global changes columns
+    global changes columns latch_word
+    plan_accesses
     puts $file ".include spice/hb_macro.spice"
     puts $file ".param vdd=1.2 vref_light=0.20 vref_deep=0.40"
     puts $file ""
@@ -154,12 +291,15 @@ proc deck_body {file} {
     puts $file "* always-on reference: two levels behind 50 kohm and a bias current sink"
     reference $file
     puts $file ""
+    puts $file "* clock, 50 MHz, running only where the bench needs edges"
+    write_clock $file
+    puts $file ""
     puts $file "* pins driven through kit buffers"
-    puts $file "vclk_src clk_src 0 pwl([clock_pwl])"
-    puts $file "xclk_buf clk clk_src vbench 0 sg13g2_buf_2"
-    foreach pin [lsort [array names changes]] {
+    foreach pin [lsort -dictionary [array names changes]] {
         set node [string tolower $pin]
-        puts $file "v${node}_src ${node}_src 0 pwl([pwl_of $pin])"
+        foreach line [source_lines v${node}_src ${node}_src [pin_points $pin]] {
+            puts $file $line
+        }
         puts $file "x${node}_buf $node ${node}_src vbench 0 sg13g2_buf_1"
     }
     puts $file ""
@@ -175,12 +315,15 @@ proc deck_body {file} {
     puts $file "+ ret mode ready retained vrefl vrefd ibias vdd vddr vddd 0 hb_macro"
     puts $file ""
 
-    # Start every cell and sense latch in a fixed state, the inverse of the first data written.
-    # The simulated devices are matched, so an operating point without it leaves all of them metastable.
-    puts $file "* power-up state"
-    stored_pattern $file xdut.xarray 1 0
+    # Start every cell and sense latch in a fixed state. The simulated devices are
+    # matched, so an operating point without it leaves all of them metastable.
+    puts $file "* stored state, each written cell at the inverse of its first write"
+    stored_state $file xdut.xarray
+    puts $file ""
+    puts $file "* sense latches at the inverse of the first word read"
     for {set c 0} {$c < $columns} {incr c} {
-        puts $file ".ic v(xdut.xsa$c.latch)=0 v(xdut.xsa$c.latch_b)={vdd}"
+        set bit [expr {($latch_word >> $c) & 1}]
+        puts $file ".ic v(xdut.xsa$c.latch)=[level $bit] v(xdut.xsa$c.latch_b)=[level [expr {!$bit}]]"
     }
     puts $file ""
     puts $file "* next-stage loads"
@@ -190,112 +333,128 @@ proc deck_body {file} {
     }
 }
 
-# Bits of the read word that match a word, one volt each
-proc match_source {file name word} {
+# Bits of the read word that match a word, counted in the control section so that no
+# step function enters the circuit's equations
+proc match_vector {file name word} {
     global columns
     set terms {}
     for {set c 0} {$c < $columns} {incr c} {
         if {($word >> $c) & 1} {
-            lappend terms "u(v(q$c)-vdd/2)"
+            lappend terms "(v(q$c) gt vhalf)"
         } else {
-            lappend terms "u(vdd/2-v(q$c))"
+            lappend terms "(v(q$c) lt vhalf)"
         }
     }
-    puts $file "b$name $name 0 v = [join $terms " + "]"
-    puts $file "r$name $name 0 1meg"
+    puts $file "let $name = [join [lrange $terms 0 3] " + "]"
+    for {set c 4} {$c < $columns} {incr c 4} {
+        puts $file "+ + [join [lrange $terms $c [expr {$c + 3}]] " + "]"
+    }
 }
 
-# Retention bench: write, retain, read back, for the checkerboard and its inverse
+# Retention bench: write, retain, read back, for the checkerboard and its inverse.
+# RET rises ahead of the last two writes, so the synchroniser's two edges carry
+# accesses and only the three edges from the first idle one to the footer opening are
+# spent on entry. settle_us and the hold are both counted from RET.
 proc write_retain {path mode} {
-    global period rows retention_time entry_edges exit_ready_edge
+    global period rows columns retention_time entry_edges exit_ready_edge
     stimulus_reset
     set level [expr {$mode eq "deep" ? "vrefd" : "vrefl"}]
-    set title [expr {$mode eq "deep" ? "deep" : "light"}]
 
+    phase reset
     drive RST_N [expr {2 * $period}] 1
     drive MODE 0 [expr {$mode eq "deep"}]
-    set k 0
-    run_clock 0 1
     set k 2
-    set reads {}
     set windows {}
     foreach inverse {0 1} {
         # Write the pattern
+        phase write$inverse
+        set first_write $k
         for {set row 0} {$row < $rows} {incr row} {
             access $k 1 $row [pattern_word $row $inverse]
-            run_clock $k $k
             incr k
         }
-        idle $k
-        run_clock $k $k
+        run_clock $first_write [expr {$k - 1}]
 
-        # Request retention and stop the clock once RETAINED is up
-        set t_ret [expr {$k * $period + 3e-9}]
+        # Request retention two edges ahead of the first idle edge, stop the clock once RETAINED is up
+        phase entry$inverse
+        idle $k
+        set t_ret [expr {($k - 2) * $period + 3e-9}]
         drive RET $t_ret 1
-        run_clock [expr {$k + 1}] [expr {$k + $entry_edges}]
+        set last_entry [expr {$k - 2 + $entry_edges - 1}]
+        run_clock $k $last_entry
         set t_exit [expr {$t_ret + $retention_time}]
         drive RET $t_exit 0
-        lappend windows [list $t_ret $t_exit [expr {($k + $entry_edges) * $period + $period}]]
+        lappend windows [list $t_ret $t_exit [expr {($last_entry + 1) * $period + $period / 4.0}]]
 
-        # Restart the clock and read back once READY is up
-        set k [expr {int(ceil(($t_exit - $period / 2.0) / $period))}]
-        if {[rise_time $k] <= $t_exit} {
-            incr k
+        # Restart the clock and read back once READY is up; the second pass starts at row 1
+        # so that its first read differs in every bit from the last read of the first
+        phase read$inverse
+        set k [edge_after $t_exit]
+        set first_read [expr {$k + $exit_ready_edge}]
+        set order {}
+        for {set i 0} {$i < $rows} {incr i} {
+            lappend order [expr {($i + $inverse) % $rows}]
         }
-        set first_read [expr {$k + $exit_ready_edge + 1}]
-        run_clock $k [expr {$first_read - 1}]
         set k $first_read
-        for {set row 0} {$row < $rows} {incr row} {
+        foreach row $order {
             access $k 0 $row 0
-            run_clock $k $k
-            lappend reads [list $k $row $inverse]
             incr k
         }
-        idle $k
-        run_clock $k $k
-        incr k
+        run_clock [edge_after $t_exit] [expr {$k - 1}]
     }
-    set t_stop [expr {$k * $period + $period}]
+    idle $k
+    set t_stop [rise_time $k]
 
     set file [open $path w]
-    puts $file "* Hushbank $title retention, checkerboard and inverse"
+    puts $file "* Hushbank $mode retention, checkerboard and inverse"
     puts $file "* Generated by scripts/gen_benches.tcl; edit that script, not this file."
     deck_body $file
     puts $file ""
-    puts $file "* read-back comparison"
-    match_source $file match_even [pattern_word 0 0]
-    puts $file ""
     puts $file "* keep only what the figures read"
-    puts $file ".save v(match_even) v(ready) v(retained) v(xdut.vvss) v($level) v(vdd)"
+    set outputs {}
+    for {set c 0} {$c < $columns} {incr c} {
+        lappend outputs v(q$c)
+    }
+    puts $file ".save [join $outputs " "]"
+    puts $file "+ v(ready) v(retained) v(xdut.vvss) v($level) v(vdd)"
     puts $file ""
     # Measure in the control section: a .meas line would make batch mode run the whole transient twice
     puts $file ".tran 1n [fmt $t_stop] 0 1u"
     puts $file ".control"
     puts $file "run"
     puts $file "let vhalf = v(vdd)\[0\]/2"
+    set reference_word [pattern_word 0 0]
+    match_vector $file match_even $reference_word
+
+    # Count errors from the bits that match the even word: all of them for an even word, none for an odd one
+    global expected_reads
     set terms {}
     set index 0
-    foreach read $reads {
-        lassign $read edge_k row inverse
+    foreach read $expected_reads {
+        lassign $read edge_k row word
         set t [expr {[rise_time $edge_k] + 14e-9}]
-        puts $file "meas tran m$index find v(match_even) at=[fmt $t]"
-        # An even row of the checkerboard reads the even word, so its errors are 16 less the matches
-        if {($row + $inverse) % 2 == 0} {
+        puts $file "meas tran m$index find match_even at=[fmt $t]"
+        if {$word == $reference_word} {
             lappend terms "(16-m$index)"
-        } else {
+        } elseif {$word == [complement $reference_word]} {
             lappend terms "m$index"
+        } else {
+            fail "read of row $row at edge $edge_k is neither checkerboard word"
         }
         incr index
     }
     set ready_terms {}
     foreach window $windows {
-        lassign $window t_ret t_exit
-        set first [lindex $reads [expr {[llength $ready_terms] * $rows}] 0]
+        set first [lindex $expected_reads [expr {[llength $ready_terms] * $rows}] 0]
         set name ready[llength $ready_terms]
         puts $file "meas tran $name find v(ready) at=[fmt [rise_time $first]]"
         lappend ready_terms "16*($name lt vhalf)"
     }
-    puts $file "let errors = [join [concat $terms $ready_terms] " + "]"
+    set terms [concat $terms $ready_terms]
+    puts $file "let errors = [join [lrange $terms 0 7] " + "]"
+    for {set i 8} {$i < [llength $terms]} {incr i 8} {
+        puts $file "let errors = errors + [join [lrange $terms $i [expr {$i + 7}]] " + "]"
+    }
     puts $file "print errors"
     set index 0
     foreach window $windows {
@@ -352,8 +511,10 @@ proc close_deck {file path t_stop saved} {
 proc write_leakage {path} {
     global period rows entry_edges exit_ready_edge
     stimulus_reset
+    phase reset
     drive RST_N [expr {2 * $period}] 1
     run_clock 0 1
+    phase write
     set k 2
     for {set row 0} {$row < $rows} {incr row} {
         access $k 1 $row [pattern_word $row 0]
@@ -367,16 +528,17 @@ proc write_leakage {path} {
     # Average each retention mode once VVSS and the floating bitlines have settled
     set t_ret 32e-6
     foreach {mode} {deep light} {
+        phase $mode
         drive MODE [expr {$t_ret - $period}] [expr {$mode eq "deep"}]
         drive RET $t_ret 1
-        set k [expr {int(ceil(($t_ret - $period / 2.0) / $period))}]
-        run_clock $k [expr {$k + $entry_edges}]
+        set k [edge_after $t_ret]
+        run_clock $k [expr {$k + 6}]
         lappend windows $mode [expr {$t_ret + 150e-6}] [expr {$t_ret + 160e-6}]
         set t_exit [expr {$t_ret + 162e-6}]
         drive RET $t_exit 0
-        set k [expr {int(ceil(($t_exit - $period / 2.0) / $period))}]
-        run_clock $k [expr {$k + $exit_ready_edge + 2}]
-        set t_ret [expr {($k + $exit_ready_edge + 4) * $period + 3e-9}]
+        set k [edge_after $t_exit]
+        run_clock $k [expr {$k + $exit_ready_edge + 1}]
+        set t_ret [expr {($k + $exit_ready_edge + 3) * $period + 3e-9}]
     }
 
     set file [open_deck $path "Hushbank standby current, unassisted, deep and light"]
@@ -403,52 +565,63 @@ proc write_leakage {path} {
     close_deck $file $path [expr {$t_ret + 1e-6}] {i(vvdd) i(vvddr) i(vvddd) v(xdut.vvss) v(xdut.bl0)}
 }
 
-# Read access bench: the far cell after writing its opposite, both data edges
+# Read access bench: the far cell read in the cycle after a write flipped it, once each way
 proc write_access {path} {
-    global period
+    global period full_word
     stimulus_reset
+    phase reset
     drive RST_N [expr {2 * $period}] 1
-    run_clock 0 7
-    access 2 1 15 0xFFFF
-    access 3 1 0 0x0000
-    access 4 0 0 0
-    access 5 0 15 0
-    access 6 0 0 0
-    idle 7
+    phase access
+    access 2 1 15 $full_word
+    access 3 0 15 0
+    access 4 1 0 0
+    access 5 0 0 0
+    idle 6
+    run_clock 2 5
 
     set file [open_deck $path "Hushbank read access, far cell, through the footer"]
-    set rise_at [fmt [expr {[rise_time 5] - 1e-9}]]
-    set fall_at [fmt [expr {[rise_time 6] - 1e-9}]]
+    set rise_at [fmt [expr {[rise_time 3] - 1e-9}]]
+    set fall_at [fmt [expr {[rise_time 5] - 1e-9}]]
+    set rise_end [fmt [expr {[rise_time 4] - 1e-9}]]
+    set fall_end [fmt [expr {[rise_time 6] - 1e-9}]]
     puts $file ".meas tran access_rise trig v(clk) val='vdd/2' td=$rise_at rise=1 targ v(q15) val='vdd/2' td=$rise_at rise=1"
     puts $file ".meas tran access_fall trig v(clk) val='vdd/2' td=$fall_at rise=1 targ v(q15) val='vdd/2' td=$fall_at fall=1"
     puts $file ".meas tran access_ns param='1e9*max(access_rise, access_fall)'"
-    puts $file ".meas tran bl_split_mv find par('1000*abs(v(xdut.bl15)-v(xdut.blb15))') when v(xdut.sae)='vdd/2' td=$rise_at rise=1"
-    puts $file ".meas tran vvss_bounce_mv max par('1000*v(xdut.vvss)') from=$rise_at to=[fmt [rise_time 7]]"
-    close_deck $file $path [rise_time 8] {v(clk) v(q15) v(xdut.bl15) v(xdut.blb15) v(xdut.sae) v(xdut.vvss)}
+    puts $file ".meas tran split_rise find par('abs(v(xdut.bl15)-v(xdut.blb15))') when v(xdut.sae)='vdd/2' td=$rise_at rise=1"
+    puts $file ".meas tran split_fall find par('abs(v(xdut.bl15)-v(xdut.blb15))') when v(xdut.sae)='vdd/2' td=$fall_at rise=1"
+    puts $file ".meas tran bl_split_mv param='1000*min(split_rise, split_fall)'"
+    puts $file ".meas tran bounce_rise max v(xdut.vvss) from=$rise_at to=$rise_end"
+    puts $file ".meas tran bounce_fall max v(xdut.vvss) from=$fall_at to=$fall_end"
+    puts $file ".meas tran vvss_bounce_mv param='1000*max(bounce_rise, bounce_fall)'"
+    close_deck $file $path [rise_time 6] {v(clk) v(q15) v(xdut.bl15) v(xdut.blb15) v(xdut.sae) v(xdut.vvss)}
 }
 
 # Wake bench: deep retention with the clock stopped, then the first read after READY
 proc write_wake {path} {
     global period retention_time entry_edges exit_ready_edge
     stimulus_reset
+    phase reset
     drive RST_N [expr {2 * $period}] 1
     drive MODE 0 1
-    run_clock 0 5
+    phase access
     access 2 1 3 0xAAAA
     access 3 1 5 0x5555
     access 4 0 5 0
+    run_clock 2 4
+
+    # Request retention after the accesses and stop the clock once RETAINED is up
+    phase entry
     idle 5
     set t_ret [expr {5 * $period + 3e-9}]
     drive RET $t_ret 1
-    run_clock 6 [expr {5 + $entry_edges}]
+    run_clock 5 [expr {5 + $entry_edges - 1}]
     set t_exit [expr {$t_ret + $retention_time}]
     drive RET $t_exit 0
-    set k [expr {int(ceil(($t_exit - $period / 2.0) / $period))}]
-    if {[rise_time $k] <= $t_exit} {
-        incr k
-    }
-    set read_edge [expr {$k + $exit_ready_edge + 1}]
-    run_clock $k [expr {$read_edge + 1}]
+
+    phase exit
+    set k [edge_after $t_exit]
+    set read_edge [expr {$k + $exit_ready_edge}]
+    run_clock $k $read_edge
     access $read_edge 0 3 0
     idle [expr {$read_edge + 1}]
 
@@ -458,7 +631,7 @@ proc write_wake {path} {
     puts $file ".meas tran q0_valid when v(q0)='vdd/2' td=$after fall=1"
     puts $file ".meas tran q1_valid when v(q1)='vdd/2' td=$after rise=1"
     puts $file ".meas tran wake_ns param='1e9*(max(q0_valid, q1_valid)-[fmt $t_exit])'"
-    close_deck $file $path [rise_time [expr {$read_edge + 2}]] {v(ready) v(q0) v(q1)}
+    close_deck $file $path [rise_time [expr {$read_edge + 1}]] {v(ready) v(q0) v(q1)}
 }
 
 if {[llength $argv] != 1} {
@@ -466,6 +639,9 @@ if {[llength $argv] != 1} {
     exit 2
 }
 set folder [lindex $argv 0]
+if {![file isdirectory $folder]} {
+    fail "no such folder: $folder"
+}
 set post(retain_deep) [write_retain $folder/retain_deep.sp deep]
 set post(retain_light) [write_retain $folder/retain_light.sp light]
 write_leakage $folder/leakage.sp

@@ -11,7 +11,7 @@ The macro decks gave the cells no starting state. The simulated devices are matc
 Fix
 ---
 
-scripts/gen_benches.tcl writes an ``.ic`` power-up state into every macro deck. Each cell starts at the inverse of the first data that the bench writes, so every first write must flip it, and each sense latch starts at 0. With it, the access deck at ss runs to the end with the default tolerances (access_ns 1.77 ns on the schematic, in a plain ngspice run of the deck that ``signoff sim`` had written).
+scripts/gen_benches.tcl writes an ``.ic`` power-up state into every macro deck. Each cell that a bench writes starts at the inverse of its first write, and each sense latch at the inverse of the first word read (doc/notes/bench_start_state.rst). With it, the access deck at ss runs to the end with the default tolerances (access_ns 1.77 ns on the schematic, in a plain ngspice run of the deck that ``signoff sim`` had written).
 
 The same cause showed in the hold bench at ff. Its operating point, started from nodesets, put every cell of the array at about 0.87 V and drew 0.3 mA, so the loop held VVSS at 442 mV instead of its level. The bench settles the loop in a transient from an ``.ic`` state and refuses to take a margin when the array draws more than 1 uA (doc/notes/hold_open_loop.rst has what its first ``.ic`` state got wrong).
 

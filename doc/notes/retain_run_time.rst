@@ -1,21 +1,91 @@
 Retention benches over their run-time budget
 ============================================
 
-A retention bench of the whole macro ran for 14.5 minutes of one core at tt (retain_deep in ``signoff sim``), against the 12 minutes that the plan budgets for each retention run. In the CI sign-off run, with eight runs sharing eight cores, the ten retention runs took 12.4 to 14.8 minutes each.
+A retention bench of the whole macro ran for 12.0 minutes of one core at tt (retain_deep in ``signoff sim``, footer and regulator extracted, the machine otherwise lightly loaded), and 12.4 to 14.8 minutes in the CI sign-off run with eight runs sharing eight cores. CI must finish on a 2-core machine, so the ten retention runs may take about 60 to 70 core-minutes of the 200 that the whole sign-off may use, or 6 to 7 minutes each.
 
 Cause
 -----
 
-The run clocks the macro through 92 cycles: reset, 16 writes, entry, exit and 16 reads, once for the checkerboard and once for its inverse. Each clock edge costs about 25 accepted time points, and each Newton iteration evaluates 3,314 PSP devices, which takes about 20 ms. Device evaluation is more than 95% of the run. The operating point at the start takes about 40 s more, because direct Newton iteration fails and ngspice falls back to gmin stepping. The two 210 us holds cost little, because the clock is stopped and the step is capped at 1 us.
+The run clocked the macro through 92 cycles: reset, 16 writes, entry, exit and 16 reads, once for the checkerboard and once for its inverse. Each clock edge costs 60 to 70 accepted time points, because ngspice restarts from a 10 ps step at every corner of a source and then follows the switching of the decoder, the wordline, the bitlines and the sense amplifiers with steps of 50 to 80 ps. Each time point takes about 4.5 Newton iterations, and each iteration evaluates 3,314 PSP devices in about 16 ms. Device evaluation is more than 90% of the run, so a clock edge costs about 6.4 s. The operating point at the start takes 25 to 70 s, because direct Newton iteration fails and ngspice falls back to gmin stepping, and reading the kit's model libraries takes about 20 s. The two 210 us holds cost little (about 5 s each), because the clock is stopped and the step is capped at 1 us.
 
 Attempts
 --------
 
-1. ``.save`` of only the vectors that the figures read. No measurable change, because the solver, not the output, sets the time.
-2. Two fewer clock edges between RET rising and the clock stop (six after the first edge instead of eight). RETAINED rises on the fifth edge, so one edge of margin remains. About 4% shorter.
-3. A looser step control (``trtol=15``) on the retention decks alone. About 18% shorter, but the light retention bench at ss then stopped with "timestep too small" at 61 ns, so it was taken out again. A tighter ``reltol=1e-4`` made runs about 1.7 times slower and was not kept either.
+Times are single runs of ``signoff sim`` with the footer and regulator extracted, unless a short window is named. Short windows are plain ngspice runs of the deck that ``signoff sim`` writes, cut at 0.17 us (reset and six writes at tt), and give the transient iterations and time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Measured
+     - Kept
+   * - ``.save`` of only the vectors that the figures read
+     - no measurable change
+     - yes
+   * - Six clock edges after the first edge after RET instead of eight
+     - about 4% shorter
+     - yes, then cut to five below
+   * - ``trtol=15`` on the retention decks (earlier deck)
+     - about 18% shorter, but retain_light at ss stopped with "timestep too small" at 61 ns
+     - no
+   * - ``reltol=1e-4``
+     - about 1.7 times slower
+     - no
+   * - Fewer clock edges: no edges during reset, RET raised half a cycle before the fifteenth write so that the synchroniser's two edges carry the last two writes, the clock stopped on the fifth edge when RETAINED rises, no idle edge between the reads and the next writes or at the end. 80 edges instead of 92, and every write and read is kept
+     - retain_deep tt 9 min 22 s (from 12 min 0 s), retain_light ss 10 min 14 s
+     - yes
+   * - Clock from PULSE sources, one per run of edges with its number of pulses, gated by a kit AND and an enable
+     - stopped with "timestep too small" at 210.39 us (see pulse_clock_stop.rst)
+     - no, the clock is a piecewise-linear source through a kit buffer
+   * - Read matches counted in the control section instead of a behavioural source of 16 step functions
+     - retain_deep tt 9 min 43 s, figures unchanged
+     - yes, it keeps the step functions out of the circuit's equations
+   * - ``vntol=1e-4``, short window
+     - 3% fewer iterations
+     - no
+   * - ``itl4=25``, short window
+     - no change, no time point is rejected for lack of convergence
+     - no
+   * - Source edges of 500 ps instead of 100 ps, short window
+     - 10% fewer accepted points but 10% more iterations
+     - no
+   * - ``chgtol=1e-13``, short window
+     - stopped with "timestep too small" at 120 ns
+     - no
+   * - ``method=trap`` on the retention decks
+     - 19% fewer iterations in the short window, but retain_deep tt 9 min 14 s, only 5% shorter, and settle_us moved by 0.3 us
+     - no
+   * - Writes in the order even rows then odd rows, so that the data pins change twice a pass instead of on every write, 0.45 us window
+     - 3% fewer iterations, no shorter
+     - no, the toggling data pins make the harder write
+   * - ``trtol=15`` on the retention decks
+     - retain_deep tt 8 min 28 s, 10% shorter, settle_us 0.5 us lower, but retain_light ss stopped with "timestep too small" at 210.761 us as on the earlier deck
+     - no
+
+Starting from the stored state with ``uic`` was not tried. The regulator's bias node carries 1 nA into about 0.5 pF of mirror gates, so from a wrong start it settles with a time constant of about 20 us, and its operating values move with the corner. A ``uic`` start would need those values for each corner, or a quiet phase of about 100 us before the first write, to save the 25 to 70 s of the operating point.
 
 Status
 ------
 
-The budget is not met. The retention runs stay within the sign-off command's limit of 30 minutes per run (``minutes = 30`` in signoff/hushbank.toml), and the miss is listed in signoff/pending with the measured run times.
+The budget is not met. With the kept changes the retention runs took these times, each a single ``signoff sim`` run with one other run beside it on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - retain_deep tt
+     - 12 min 0 s
+     - 9 min 22 s to 9 min 53 s (three runs)
+   * - retain_deep ss
+     -
+     - 9 min 40 s
+   * - retain_light tt
+     -
+     - 8 min 55 s
+   * - retain_light ss
+     -
+     - 10 min 14 s and 10 min 46 s
+
+Ten runs therefore come to about 95 to 100 core-minutes against the 60 to 70 budgeted. The 80 clock edges that the rows need (32 writes, 32 reads, three edges of each entry and five of each exit) cost about 6.4 s each, and only a looser step control brought that down, by about 10%, at the price of runs that stop at ss. The retention runs stay within the sign-off command's limit of 30 minutes per run (``minutes = 30`` in signoff/hushbank.toml), and the miss is listed in signoff/pending with the measured run times.
