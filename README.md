@@ -27,48 +27,66 @@ Hushbank is a 256-bit six-transistor SRAM macro (16 words of 16 bits) on IHP SG1
 
 ## Results
 
-Every figure below comes from the schematic (leaf netlists from xschem, the levels above them in SPICE with estimated wire loads), in the `signoff run` of signoff/hushbank.toml that CI made on 8 cores. Worst means the worst corner of the row. Nothing is drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from the `signoff run` of CI on 8 cores, on a clean clone. The regulator and the footer with its clamp are drawn, and every bench of the macro simulates them from their extracted layouts (capacitance only). The cells, columns, sense amplifiers and kit cells are simulated from their schematics, with estimated wire loads. signoff's table calls these rows "met on the schematic" because the configuration is of kind models. Worst means the worst corner of the row.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
 | bits read wrong after deep and light retention | 0 | 0 in both modes | all five |
-| VVSS settled within 15 mV, from RET rising, deep | 200 us | 61.0 us | fs (worst) |
-| VVSS settled within 15 mV, from RET rising, light | 200 us | 24.5 us | ss (worst) |
-| VVSS settled, deep and light, typical | 200 us | 51.7 us and 20.5 us | tt |
+| VVSS settled within 15 mV, from RET rising, deep | 200 us | 62.8 us | ss (worst) |
+| VVSS settled within 15 mV, from RET rising, light | 200 us | 44.5 us | sf (worst) |
+| VVSS settled, deep and light, typical | 200 us | 62.0 us and 40.8 us | tt |
 | read access from CLK, through the footer | 5 ns | 1.77 ns | ss |
-| deep-mode array current, share of unassisted | 30% | 21.6% (41.9 of 194 nA) | ff |
-| light-mode array current, share of unassisted | 60% | 33.0% (64.1 nA) | ff |
-| deep-mode array current plus regulator bias | 80% | 29.4% | ff |
+| deep-mode array current, share of unassisted | 30% | 21.4% (41.5 of 194 nA) | ff |
+| light-mode array current, share of unassisted | 60% | 32.8% (63.6 nA) | ff |
+| deep-mode array current plus regulator bias | 80% | 29.2% | ff |
 | regulator bias | 20 nA | 14.7 nA | tt |
-| deep hold margin, mean minus 3 sigma of 30 samples | 60 mV | 178 mV | sf, 0 C (worst) |
-| regulator phase margin, deep and light | 45 degrees | 71.1 and 71.6 degrees | sf (worst) |
-| regulator start-up, deep and light | 200 us | 68.5 us and 77.2 us | fs and ss (worst) |
+| deep hold margin, mean minus 3 sigma of 30 samples | 60 mV | 232 mV | sf, 0 C (worst) |
+| regulator phase margin, deep and light, array as load | 45 degrees | 46.8 and 47.7 degrees | sf (worst) |
+| regulator start-up, deep and light | 200 us | 125 us and 151 us | ss (worst) |
 | wake from deep retention to valid read data | 200 ns | 109 ns | ss |
-| sense amplifier offset, sigma of 30 samples | 40 mV | 15.7 mV | sf (worst) |
-| bitline split at SAE less the offset, every sample | 100 mV | 281 mV | sf (worst) |
 | sequencer setup and hold slack, routed, 5% derate | 0 ns | 8.04 ns and 0.118 ns | own slow and fast corners |
 
-The stretch rows are not met: deep-mode array current is 21.6% against 15%, and the regulator bias 14.7 nA against 10 nA. The model comparison and the sequencer's bench around the model are not built, and stand in signoff/pending with the other open items.
+The project's own rows in the same run:
 
-The access bench also prints the bitline split when SAE fires (995 mV at ss) and the VVSS bounce during the read (17 mV at ss, budget 30 mV). The leakage bench prints the current of every supply and the bitline drift over its averaging window (under 1 mV in both modes).
+| Row | Limit | Result | Corner |
+|---|---|---|---|
+| VVSS less its reference, deep, mean and 3 sigma of 30 samples | within 15 mV | -7.1 mV | fs, 70 C (worst) |
+| VVSS less its reference, light, mean and 3 sigma of 30 samples | within 15 mV | -5.7 mV | ss, 70 C (worst) |
+| read margin of a mismatched cell, mean minus 3 sigma | 30 mV | 95 mV | ff, 70 C (worst) |
+| start-up level error, deep and light | 15 mV | 2.6 mV and 1.3 mV | fs (worst) |
+| sense amplifier offset, sigma of 30 samples | 40 mV | 15.8 mV | ff (worst) |
+| bitline split at SAE less the offset, every sample | 100 mV | 281 mV | sf (worst) |
+
+The drawn blocks are signed off alone in their own configurations, with zero DRC errors and an LVS match, on the extracted netlist:
+
+| Block | Row | Limit | Result | Corner |
+|---|---|---|---|---|
+| hb_footer (370 um2) | footer on-resistance at the read current of 16 cells | 60 ohm | 45.4 ohm | ss (worst) |
+| hb_footer | footer and clamp current at 0.40 V, SLEEP high | 10 nA | 1.30 nA | ff (worst) |
+| hb_regulator (3120 um2) | loop gain alone into a MIM load and 20 nA, deep and light | 30 dB | 52.5 dB and 49.8 dB | ff (worst) |
+| hb_regulator | phase margin alone, deep and light | 45 degrees | 56.1 and 56.6 degrees | ff (worst) |
+
+`make rules` finds no LU.b violation and no metal space violation in either layout. The stretch rows are not met: deep-mode array current is 21.4% against 15%, and the regulator bias 14.7 nA against 10 nA. The model comparison and the sequencer's bench around the model are not built, and stand in signoff/pending with the other open items. doc/crossings.rst gives the shortest bench of each block at the range crossings that no locked corner covers, run outside CI.
+
+The access bench also prints the bitline split when SAE fires (1002 mV at ss) and the VVSS bounce during the read (17 mV at ss, budget 30 mV). The leakage bench prints the current of every supply and the bitline drift over its averaging window (under 1 mV in both modes).
 
 ### Run times
 
 Times are the wall-clock time of each run in that CI sign-off run, read from its run folders, with eight runs sharing the eight cores. One ngspice run uses one thread.
 
-| Bench | Runs | Time per run |
-|---|---|---|
-| retain_deep | 5 | 13.5 to 14.6 min |
-| retain_light | 5 | 12.4 to 14.8 min |
-| hold | 300 | 12 to 46 s |
-| leakage | 2 | 5.8 min |
-| startup | 5 | 77 to 90 s |
-| wake | 1 | 3.1 min |
-| access | 1 | 1.8 min |
-| sense_offset | 60 | 16 to 17 s |
-| stability | 5 | 14 to 21 s |
+| Bench | Runs | Time per run | Core-minutes |
+|---|---|---|---|
+| retain_deep | 5 | 12.2 to 13.0 min | 62 |
+| retain_light | 5 | 10.8 to 12.9 min | 60 |
+| hold | 300 | 12 to 37 s | 89 |
+| sense_offset | 150 | 13 to 24 s | 38 |
+| leakage | 2 | 5.8 min | 12 |
+| startup | 5 | 102 to 115 s | 9 |
+| wake | 1 | 3.3 min | 3 |
+| access | 1 | 1.3 min | 1 |
+| stability | 5 | 18 to 27 s | 2 |
 
-The retention runs are over the 12 minutes budgeted for them, and the whole sign-off took 37 minutes against the 30 that CI aims at. Both stand in signoff/pending, and doc/notes/retain_run_time.rst records what was tried.
+The simulations took 276 core-minutes and the whole CI run 38 minutes. Run alone, a retention run takes 9 to 11 minutes and a hold run 12 to 15 s, so the sharing of cores inflates these figures. The total is over the 200 core-minutes that let CI land on a 2-core machine, and stands in signoff/pending. doc/notes/retain_run_time.rst records what was tried.
 
 ## Pins
 
@@ -98,7 +116,7 @@ Exit needs a running clock. RETAINED falls and the footer closes on the third ed
 
 ## Running it
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and the sign-off command `signoff`, which judges every figure against the locked limits in signoff/hushbank.limits.toml. `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` means the macro is signed off. `SIGNOFF OPEN` means that the rows listed in signoff/pending are still unmet or not built.
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, Magic, a Python with KLayout's module as `PYTHON_EXE`, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and the sign-off command `signoff`, which judges every figure against the locked limits in signoff/hushbank.limits.toml. `signoff` is a tool that the project needs and does not contain. Only a last line of `SIGNOFF PASS` means the macro is signed off. `SIGNOFF OPEN` means that the rows listed in signoff/pending are still unmet or not built.
 
 On a fresh machine, the first command below builds the netlists and the synthesised sequencer and runs a deep retention at the typical corner, printing its figures. The second runs the tests of the project's own scripts.
 
@@ -113,21 +131,25 @@ Other runs are make targets as well:
 |---|---|
 | `make sim BENCH=access CORNER=ss` | one bench of signoff/hushbank.toml at one corner (tt, ss, ff, sf, fs) |
 | `make build` | xschem netlists of the leaf cells and the synthesised sequencer, into build/ |
+| `make layout` | the regulator and the footer with its clamp, drawn by their Magic scripts into build/layout/ |
+| `make rules` | the project's own measure of two kit rules on the drawn layouts (LU.b and the space beside wide metal), failing on any violation |
+| `make crossings` | the shortest bench of each block at the range crossings that no locked corner covers, written to doc/crossings.rst (outside CI) |
 | `make generated` | rewrites spice/hb_array.spice and the generated benches from their Tcl generators |
 | `make sequencer_reset`, `make sequencer_flow` | the sequencer's reset test in Icarus and its OpenROAD flow |
 | `make signoff` | `signoff run` on every configuration in signoff/, as CI does |
 
-CI (.ci/run) installs what it needs, builds everything from source, runs `make test`, then `make signoff`.
+CI (.ci/run) installs what it needs, builds everything from source, runs `make test` and `make rules`, then `make signoff`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols (hb_bitcell, hb_column, hb_sense, hb_regulator, hb_footer) |
+| layout/ | Magic Tcl scripts that draw hb_regulator and hb_footer with the kit's device generators |
 | spice/ | hb_array.spice (generated by scripts/gen_array.tcl) and the hand-written hb_macro.spice |
 | rtl/ | hb_sequencer.sv |
-| benches/ | one ngspice deck per bench and the sequencer's reset test. The macro decks and hold.sp are generated by scripts/gen_benches.tcl, stability.sp and startup.sp by scripts/regulator_benches.tcl |
+| benches/ | one ngspice deck per bench and the sequencer's reset test. The macro decks are generated by scripts/gen_benches.tcl, hold.sp, stability.sp and startup.sp by scripts/regulator_benches.tcl. footer_switch.sp and regulator_loop.sp are hand-written |
 | scripts/ | Tcl run by make: netlisting, synthesis to SPICE, bench generators and measurements |
-| tests/ | tests of the project's scripts, with their inputs in tests/cases/ |
-| signoff/ | hushbank.toml, the copy of the locked limits, and the pending list |
-| doc/ | design_review.rst and notes/ with one note per design failure |
+| tests/ | tests of the project's scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | hushbank.toml (the macro), hb_regulator.toml and hb_footer.toml (the drawn blocks alone), the copy of the locked limits, and the pending list |
+| doc/ | design_review.rst, crossings.rst (generated by scripts/crossings.tcl) and notes/ with one note per design failure |
