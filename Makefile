@@ -48,7 +48,7 @@ retain:
 
 sim:
 	$(TCLSH) scripts/run_bench.tcl --check $(BENCH) $(CORNER)
-	$(MAKE) build
+	$(MAKE) build layout
 	$(TCLSH) scripts/run_bench.tcl $(BENCH) $(CORNER)
 
 test: synth
@@ -73,8 +73,9 @@ model-sweeps: build layout
 datasheet: layout
 	$(TCLSH) scripts/datasheet.tcl
 
+# Both crossing configurations, on CORES cores or all of them
 crossings: build layout
-	$(TCLSH) scripts/crossings.tcl
+	$(TCLSH) scripts/crossings.tcl $(if $(CORES),-j $(CORES))
 
 clean:
 	rm -rf build

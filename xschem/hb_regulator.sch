@@ -23,22 +23,22 @@ C {lab_pin.sym} -620 -850 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} -580 -820 0 1 {name=l3 lab=IBIAS}
 C {lab_pin.sym} -580 -850 0 1 {name=l4 lab=VDDR}
 T {master, carries the 1 nA drawn from IBIAS} -490 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -720 0 0 {name=MTAIL l=4u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.19p as=0.19p pd=1.76u ps=1.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -720 0 0 {name=MTAIL l=4u w=1.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.285p as=0.285p pd=2.64u ps=2.64u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} -580 -750 0 1 {name=l5 lab=VDDR}
 C {lab_pin.sym} -620 -720 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} -580 -690 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} -580 -720 0 1 {name=l8 lab=VDDR}
-T {1 nA tail: with CC it slews the sink gate at 8.8 mV/us} -490 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -590 0 0 {name=MBLEED l=4u w=12u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=2.28p as=2.355p pd=21.12u ps=21.92u
+T {1.5 nA tail: with CC it slews VVSS at 5.5 mV/us, enough for a start from the clamp} -490 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -590 0 0 {name=MBLEED l=4u w=11u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=2.09p as=2.165p pd=19.36u ps=20.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} -580 -620 0 1 {name=l9 lab=VDDR}
 C {lab_pin.sym} -620 -590 0 0 {name=l10 lab=IBIAS}
 C {lab_pin.sym} -580 -560 0 1 {name=l11 lab=VVSS}
 C {lab_pin.sym} -580 -590 0 1 {name=l12 lab=VDDR}
-T {12 nA bleed: keeps the sink's gm up at ss 0 C and lifts VVSS on entry} -490 -610 0 0 0.2 0.2 {}
+T {11 nA bleed: sets the sink's gm, so the second pole clears the crossover with four banks at ss 0 C} -490 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -460 0 0 {name=MFEED l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.17p as=0.095p pd=1.68u ps=0.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -64,15 +64,15 @@ C {lab_pin.sym} 880 -720 0 0 {name=l22 lab=reference}
 C {lab_pin.sym} 920 -690 0 1 {name=l23 lab=sink_gate}
 C {lab_pin.sym} 920 -720 0 1 {name=l24 lab=VDDR}
 T {selected reference} 1010 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -590 0 0 {name=MLOAD1 l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -590 0 0 {name=MLOAD1 l=4u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 ad=1.36p as=0.76p pd=9.36u ps=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 920 -620 0 1 {name=l25 lab=mirror}
 C {lab_pin.sym} 880 -590 0 0 {name=l26 lab=mirror}
 C {lab_pin.sym} 920 -560 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 920 -590 0 1 {name=l28 lab=VSS}
-T {thick-oxide loads, 32 um2 each: their mismatch sets most of the regulator offset} 1010 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -460 0 0 {name=MLOAD2 l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+T {thick-oxide loads, 16 um2 each: small, so the mirror pole sits well above the loop's crossover} 1010 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -460 0 0 {name=MLOAD2 l=4u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 ad=0.76p as=0.76p pd=4.76u ps=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 920 -490 0 1 {name=l29 lab=sink_gate}
@@ -95,10 +95,10 @@ C {lab_pin.sym} -580 -170 0 1 {name=l37 lab=sink_mid}
 C {lab_pin.sym} -620 -140 0 0 {name=l38 lab=sink_gate}
 C {lab_pin.sym} -580 -110 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} -580 -140 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 900 -220 0 0 {name=CC model=cap_cmim w=8.7e-6 l=8.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -220 0 0 {name=CC model=cap_cmim w=13.5e-6 l=13.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -250 0 1 {name=l41 lab=sink_gate}
 C {lab_pin.sym} 900 -190 0 1 {name=l42 lab=VVSS}
-T {Miller capacitor, 115 fF: bottom plate on the low-impedance VVSS} 1010 -240 0 0 0.2 0.2 {}
+T {Miller capacitor, 275 fF: six times the mirror node, so the mirror pole stays clear of the crossover} 1010 -240 0 0 0.2 0.2 {}
 T {gate floor: the sink's replica at 0.5 nA sits about 100 mV below the bleed operating point} -700 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 50 0 0 {name=MSHIFT l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -1,0 +1,3 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| footer on-resistance, at the range crossings | at most 60 | n/a | ohm | ss_rcbcs | 18.422 | 45.386 | met on the schematic |
