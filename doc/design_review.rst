@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were drawn, each time by reading the requirement and the plan and working concrete cases by hand. No circuit was simulated in either review, so the estimates in the DR and SR cases are hand figures. The first cut of the macro was then reviewed by reading its netlists, benches and generators and by runs on a copy of it, which gave the R cases. The table keeps each case that held, the fix that went into the design, and the bench or run that covers it. The figures that the benches produce are in the README's results table.
+The plan was reviewed twice before the circuits were drawn, each time by reading the requirement and the plan and working concrete cases by hand. No circuit was simulated in either review, so the estimates in the DR and SR cases are hand figures. The first cut of the macro, and later the macro as first signed off, were then reviewed by reading their netlists, benches and generators and by runs on copies of them, which gave the R cases. The table keeps each case that held, the fix that went into the design, and the bench or run that covers it. The figures that the benches produce are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed twice before the circuits were drawn, each time by reading
    * - DR1
      - With the sense amplifiers on VDD, their leakage is not reduced by VSS rising and adds to both the deep and the unassisted current, so deep mode lands near 40% of unassisted at ff, 1.32 V, 70 C. The pull-up leakage alone is a fifth of the cells' unassisted current.
      - high
-     - The sense amplifiers, decoder, read timing and sequencer are on VDDD, so VDD carries only the cells, columns, footer and clamp. The pull-up channel is 0.40 um.
-     - leakage bench (deep_current, light_current, deep_total rows), which prints every supply's current. The planted fault with the pull-ups at minimum length fails deep_current and the model's own estimate of it (model_deep_share)
+     - The sense amplifiers, decoder, read timing and sequencer are on VDDD, so VDD carries only the cells, columns, footer and clamp. The pull-up is a thick-oxide device (0.30 x 0.40 um), which also meets the deep-mode stretch row.
+     - leakage bench (deep_current, light_current, deep_total rows), which prints every supply's current. The planted fault with thin-oxide pull-ups at minimum size fails deep_current and the model's own estimate of it (model_deep_share)
    * - DR2
      - At entry the OTA has to lift the sink gate from 0 V through the Miller capacitor with a 2 nA tail, so VVSS overshoots by up to 0.2 V and settles close to 200 us after RET at ss and sf, 0 C. A light-mode start from the clamp level with the gate at 0 V takes longer still.
      - high
@@ -92,3 +92,38 @@ The plan was reviewed twice before the circuits were drawn, each time by reading
      - low
      - Not reduced. The offset search feeds the amplifier through a bitline-like 50 kohm and 40 fF, so the kick is part of the measured offset, and the sense rows now run at every corner.
      - sense_offset bench (sense_offset_sigma, sense_margin rows, every corner)
+   * - R9
+     - The extracted regulator kept 44.5 degrees of phase margin in deep mode at sf, 1.08 V, 0 C and 44.9 degrees at tt with best-case passives. Its single-row layout put 47 fF of wiring on the mirror node, and its margin rested on the 12 nA bleed, so four banks on one VVSS would have left about 36 degrees.
+     - high
+     - The Miller capacitor is 275 fF instead of 115 fF and the mirror loads 4 x 4 um, so the mirror pole sits at five to six times the crossover. The tail is 1.5 nA, so the slew from the clamp level stays at 5.5 mV/us (below the plan's 8 mV/us budget, which the settle and start-up rows cover), and the 11 nA bleed holds the second pole with four banks. The regulator is drawn folded (44 x 38 um), with 9.1 fF of wiring on the mirror node. doc/notes/regulator_margin.rst gives the estimate.
+     - signoff/crossings.toml: stability at sf, tt and ss with best-case passives and at ff and fs with worst-case passives, stability_banks and startup_banks at every locked corner. signoff/hushbank.toml: pm_deep_mismatch and pm_light_mismatch (30 samples at tt and sf)
+   * - R10
+     - The periphery on VDDD is never gated, and at ff, 1.32 V, 70 C it draws 930 nA in deep retention against 41.5 nA for the array, so deep retention saves about 10% at the pins.
+     - high
+     - Not fixed yet: a gated periphery with its wordlines held is planned. Listed in signoff/pending.
+     - none yet
+   * - R11
+     - The model's retention headroom is 0.0 in model/params/tt.txt, so a chip bench with a wrong VREFD or with VVSS at the clamp reads good data.
+     - medium
+     - Not fixed yet. Listed in signoff/pending.
+     - none yet
+   * - R12
+     - The model's agreement row compares the model with the array sweep that it was fitted to, at the same corner, supply and temperature.
+     - medium
+     - Not fixed yet. Listed in signoff/pending.
+     - none yet
+   * - R13
+     - At tt the regulator draws more than it saves: 0.93 nA of deep array current plus 14.7 nA of bias against 5.67 nA unassisted, and 15.8 nA in the active state as well.
+     - medium
+     - Partly fixed. The thick-oxide pull-up cuts the array current, but the bias stays at about 14 nA, because the four-bank phase margin and the start-up from the clamp level hold the bleed near 11 nA (doc/notes/stretch_rows.rst). The regulator still runs in the active state.
+     - leakage bench at tt and ff (bias_na, i_vddr_unassisted_na is the current in the active state), and the README's current table at tt, ff and tt at 0 C
+   * - R14
+     - On a fresh clone ``make retain`` stopped after the netlists, because ``make sim`` did not build the layouts that the configuration simulates. CI never ran that command.
+     - medium
+     - ``make sim`` builds the netlists, the sequencer and both layouts, and .ci/run runs ``make retain`` first, before anything else is built.
+     - .ci/run
+   * - R15
+     - The stability bench refused an operating point only when the array drew over 1,000 nA, so a mismatch sample at sf, 1.08 V, 0 C with one metastable cell (131 nA) gave a phase margin of 73 degrees, measured on the wrong load.
+     - medium
+     - The bench checks every cell against the stored checkerboard and refuses a sample whose least cell split is too small. Its node sets put the low nodes and VVSS at the level of the mode, so no sample lands on the metastable state.
+     - stability bench with 30 mismatch samples at tt and sf (pm_deep_mismatch, pm_light_mismatch), stability_banks

@@ -13,9 +13,9 @@ C {iopin.sym} -400 -180 0 1 {name=p5 lab=QB}
 C {iopin.sym} -400 -150 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -400 -120 0 1 {name=p7 lab=VVSS}
 C {iopin.sym} -400 -90 0 1 {name=p8 lab=VSUB}
-T {pull-up: 0.40 um channel cuts the leakage that VSS rising leaves} -200 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -200 0 0 {name=MPU1 l=0.40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.029p as=0.029p pd=0.68u ps=0.68u
+T {pull-up: thick oxide, since VSS rising barely cuts the off pull-up's leakage} -200 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -200 0 0 {name=MPU1 l=0.40u w=0.30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+ad=0.057p as=0.057p pd=0.98u ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} -80 -230 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -120 -200 0 0 {name=l2 lab=QB}
@@ -29,8 +29,8 @@ C {lab_pin.sym} -80 -90 0 1 {name=l5 lab=Q}
 C {lab_pin.sym} -120 -60 0 0 {name=l6 lab=QB}
 C {lab_pin.sym} -80 -30 0 1 {name=l7 lab=VVSS}
 C {lab_pin.sym} -80 -60 0 1 {name=l8 lab=VSUB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPU2 l=0.40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.029p as=0.029p pd=0.68u ps=0.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPU2 l=0.40u w=0.30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+ad=0.057p as=0.057p pd=0.98u ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=Q}

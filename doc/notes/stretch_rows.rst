@@ -1,23 +1,33 @@
-Stretch rows not reached
-========================
+Stretch rows
+============
 
-The stretch rows ask for deep-mode array current at most 15% of unassisted at ff, 1.32 V, 70 C, and regulator bias at most 10 nA at tt. The signed-off design gives 21.4% and 14.7 nA. In deep retention the off pull-up carries most of a cell's leakage, because VSS rising shortens its drain-source voltage only from VDD to VDD less VVSS, and the bleed (12 nA of the 14.7 nA) carries most of the bias. Three attempts were run on copies of the tree, each with the extracted regulator and footer. None is kept.
+The stretch rows ask for deep-mode array current at most 15% of unassisted at ff, 1.32 V, 70 C, and regulator bias at most 10 nA at tt. The deep-mode row is met with thick-oxide pull-ups. The bias row is missed, and the reason is set out below.
 
-Attempts
---------
+Deep-mode array current
+-----------------------
 
-1. Pull-ups at 0.80 um instead of 0.40 um. The leakage bench at ff gave 15.8% (29.1 of 184.4 nA), so the row is still missed (``signoff sim signoff/hushbank.toml leakage --corner ff``).
+In deep retention the off pull-up carries most of a cell's leakage, because VSS rising shortens its drain-source voltage only from VDD to VDD less VVSS. Three attempts with thin-oxide pull-ups were run on copies of the tree against the first regulator, each with the extracted regulator and footer:
 
-2. Pull-ups at 1.20 um and the bleed halved to 6 um in 12 fingers, layout redrawn (DRC clean, LVS match, signoff/hb_regulator.toml passed). Both stretch rows were met, 14.4% at ff and 8.64 nA at tt. The binding phase margin row was not. The stability bench gave 34.5 degrees at sf and 36.4 degrees at tt in deep mode, and at ss it refused its light-mode operating point, where the array drew crowbar current.
+1. Pull-ups at 0.80 um instead of 0.40 um. The leakage bench at ff gave 15.8% (29.1 of 184.4 nA).
+2. Pull-ups at 1.20 um with the bleed halved. The leakage bench gave 14.4% at ff, but the phase margin fell to 34.5 degrees at sf.
+3. Pull-ups at 1.20 um with the bleed as it was. The phase margin was 42.4 degrees at sf, and the start-up bench at ss stopped with "timestep too small".
 
-3. Pull-ups at 1.20 um with the bleed as it is. The phase margin was 42.4 degrees at sf and 43.1 degrees at tt in deep mode, under the 45 degrees of the binding row, and the start-up bench at ss stopped with "timestep too small".
+A longer thin-oxide pull-up adds its gate to every storage node, and the low node follows VVSS through the on pull-down, so each cell adds about Cox W L to VVSS. At 2.0 um that is about 0.8 pF over 256 cells, more than the 0.70 pF that VVSS has without it, so the second pole of the regulator would halve. A 2.0 um pull-up gave 13.5% at ff (29 of 190 nA, leakage bench, old regulator) and was not kept for that reason.
 
-Cause
------
+The design uses a thick-oxide pull-up, 0.30 x 0.40 um. Its gate area is 0.12 um2 on the thicker oxide, so the storage nodes carry about what the 0.15 x 0.40 um thin-oxide device gave them, and its threshold is far higher. The leakage bench at ff gave 11.5% (19.4 of 168.7 nA, schematic regulator and footer). With it the write at ss, 1.08 V, 0 C passed (retain_deep at ss, 0 bits wrong, settled in 74 us), and eight mismatch samples of the hold bench at sf and ff, 0 and 70 C, gave hold margins of 278 to 363 mV and read margins of 88 to 213 mV. The figures of the sign-off run are in the README.
 
-The runs measured the loss of phase margin but did not separate its causes, so what follows is the likely reading. A longer pull-up adds gate capacitance to every storage node, which couples to VVSS through the pull-down and lowers the loop's second pole. A smaller bleed lowers the sink current at the slow and cold corners, where the array leaks under a nanoamp, and with it the right-half-plane zero gm_sink/Cc. The design has about 2 degrees to spare (46.8 degrees at sf), so either change is enough to miss the row.
+Regulator bias
+--------------
 
-What would reach them
----------------------
+The bias is the IBIAS branch (1 nA), the OTA tail, the floor feed (0.5 nA) and the bleed. The bleed sets the sink's transconductance at the cold corners, where the array leaks under a nanoamp, and the tail sets both the loop's crossover and the slew rate from the clamp level, because in weak inversion the crossover is SR / (2 n U_T). doc/notes/regulator_margin.rst gives the estimate. Two rows bound the bleed from below:
 
-Pre-charging VVSS from above at entry, which the sequencer may do, lets the sink only pull down, so the bleed is needed only for the sink's transconductance and not to lift VVSS. A larger Miller capacitor would buy back the margin that longer pull-ups cost, at the price of a longer start-up from the clamp level (151 us at ss today against 200 us). Both change the architecture, and neither has been built.
+- the start-up from the clamp level must settle within 200 us, so the slew rate must be about 5 mV/us or more;
+- the phase margin with four banks on one VVSS (2.6 pF) needs a sink current of about 0.75 C_VVSS x SR, 10.7 nA at 5.5 mV/us.
+
+A bias of 10 nA leaves about 7 nA for the bleed. Three attempts of the resized regulator were run on the schematic regulator, each with the four-bank stability bench at ss and sf with best-case passives and the start-up bench at ss and sf:
+
+1. Tail 1 nA, Miller capacitor 490 fF, bleed 5 nA, bias 7.6 nA. Four banks kept 58 to 66 degrees, but the light-mode start from the clamp level was still 36 mV from its reference at 250 us at sf.
+2. Tail 1.5 nA, Miller capacitor 340 fF, bleed 6 nA, bias 9.1 nA. The light start settled in 178 us at ss, but the four-bank operating point at ss with best-case passives fell on the crowbar state, so no margin was measured there. With a 7 nA bleed (bias 10.1 nA) the four-bank margin was 47.8 degrees there.
+3. Tail 1 nA, Miller capacitor 216 fF, bleed 10 nA, bias 12.6 nA. Four banks kept 51.8 degrees at ss with best-case passives and the light start settled in 181 us at ss, with 19 us to spare.
+
+The design takes a 1.5 nA tail, a 275 fF capacitor and an 11 nA bleed. The light start settles in 144 us at ss and four banks keep 51 degrees at ss with best-case passives, at a bias of about 14 nA. The 10 nA bias would need a bleed that follows the size of the bank, for example one bleed per bank beside its columns, which changes the blocks that the model and every macro bench instantiate and has not been built.
