@@ -135,7 +135,16 @@ set c_bitlines    [printed_value $array_log c_bitlines]
 set margins {}
 set index 0
 foreach headroom $headrooms {
-    set output [exec [info nameofexecutable] [file join $root scripts butterfly.tcl] hold${index}_a.txt hold${index}_b.txt margin_mv]
+    # Count a cell whose transfer curves share no span as one that holds nothing,
+    # and stop there. With the thick-oxide pull-up the inverters lose their gain
+    # somewhere between 0.06 and 0.12 V of headroom, depending on the corner.
+    if {[catch {exec [info nameofexecutable] [file join $root scripts butterfly.tcl] hold${index}_a.txt hold${index}_b.txt margin_mv} output]} {
+        if {[llength $margins] > 0 && [string match "*share no span along the diagonal*" $output]} {
+            lappend margins [list $headroom 0.0]
+            break
+        }
+        fail "butterfly gave no margin for headroom $headroom: $output"
+    }
     if {![regexp -line {^margin_mv = (\S+)$} $output -> margin] || ![is_number $margin]} {
         fail "butterfly gave no margin for headroom $headroom: $output"
     }
