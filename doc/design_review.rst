@@ -125,5 +125,5 @@ The plan was reviewed twice before the circuits were drawn, each time by reading
    * - R15
      - The stability bench refused an operating point only when the array drew over 1,000 nA, so a mismatch sample at sf, 1.08 V, 0 C with one metastable cell (131 nA) gave a phase margin of 73 degrees, measured on the wrong load.
      - medium
-     - The bench checks every cell against the stored checkerboard and refuses a sample whose least cell split is too small. Its node sets put the low nodes and VVSS at the level of the mode, so no sample lands on the metastable state.
+     - The bench prints the least split of every cell against the stored checkerboard and refuses a run below 0.9 times VDD less VVSS. Its operating point is found in two steps: a 1 us transient with every high node held by .ic, then node sets at the values that it settled to. Direct Newton had failed at the 1 nA IBIAS pin, the footer gate or a floating bitline, and gmin stepping then dropped the node sets, which left cells metastable. The checks read the operating point of the ac run itself.
      - stability bench with 30 mismatch samples at tt and sf (pm_deep_mismatch, pm_light_mismatch), stability_banks

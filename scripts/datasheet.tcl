@@ -4,7 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 set bits 256
-set configurations {hushbank hb_footer hb_regulator}
+set configurations {hushbank hb_footer hb_regulator crossings}
 set drawn {hb_regulator hb_footer}
 
 # Kit SRAM macro figures, typed in from its Liberty files
@@ -17,6 +17,9 @@ set kit_figures {
     {fast_1p32V_m55C "fast, 1.32 V, -55 C" 1.32 117.3985 1.8312}
 }
 set kit_bits 4096
+
+# Leakage runs of the supply current table, as run and corner
+set supply_corners {{hushbank ff} {hushbank tt} {crossings tt_0c}}
 
 proc say {message} {
     puts "datasheet: $message"
@@ -137,6 +140,70 @@ proc corner_names {configuration} {
     }
     if {[llength $names] == 0} {
         fail "the configuration names no corner"
+    }
+    return $names
+}
+
+# Describe a corner of a configuration
+proc corner_words {configuration name path} {
+    foreach section [sections_of $configuration corner] {
+        if {[dict exists $section name] && [dict get $section name] eq $name} {
+            foreach key {process vdd temp} {
+                if {![dict exists $section $key]} {
+                    fail "corner $name in [dict get $section file] has no $key"
+                }
+            }
+            foreach key {vdd temp} {
+                if {![is_number [dict get $section $key]]} {
+                    fail "corner $name in [dict get $section file]: $key '[dict get $section $key]' is not a number"
+                }
+            }
+            return $section
+        }
+    }
+    fail "no corner $name in $path"
+}
+
+proc corner_text {section} {
+    return "[dict get $section name], [format %.2f [dict get $section vdd]] V, [dict get $section temp] C"
+}
+
+# One line of a table of corners
+proc corner_line {section} {
+    set process_words {tt typical ss slow ff fast sf "slow NMOS, fast PMOS" fs "fast NMOS, slow PMOS"}
+    set process [dict get $section process]
+    set passives typical
+    if {[dict exists $section res]} {
+        set res [dict get $section res]
+        if {$res ni {wcs bcs}} {
+            fail "corner [dict get $section name] in [dict get $section file]: res '$res' is neither wcs nor bcs"
+        }
+        set passives "$res (worst case for [expr {$res eq "wcs" ? "speed" : "leakage"}])"
+    }
+    set words [expr {[dict exists $process_words $process] ? [dict get $process_words $process] : $process}]
+    return "| [dict get $section name] | $words | [format %.2f [dict get $section vdd]] V | [dict get $section temp] C | $passives |"
+}
+
+# Corners that a row names, or every corner of the configuration
+# Continuation lines are not read, so a list must stay on one line.
+proc spec_corners {spec corners} {
+    if {![dict exists $spec corners]} {
+        return $corners
+    }
+    set text [dict get $spec corners]
+    set where "row [dict get $spec name] in [dict get $spec file]"
+    if {![regexp {^\[(.*)\]$} $text -> inner] || [regsub -all {"[^"]*"|[\s,]} $inner {}] ne ""} {
+        fail "$where: corners '$text' is not a list of names on one line"
+    }
+    set names {}
+    foreach {match name} [regexp -all -inline {"([^"]*)"} $inner] {
+        if {[lsearch -exact $corners $name] < 0} {
+            fail "$where names corner '$name', which is not one of [join $corners {, }]"
+        }
+        lappend names $name
+    }
+    if {[llength $names] == 0} {
+        fail "$where names no corner"
     }
     return $names
 }
@@ -331,7 +398,7 @@ proc judge_rows {configuration_path table_path values_path} {
             unit [dict get $line unit] status [dict get $line status] low $low high $high \
             stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"}] \
             kind [expr {[file normalize [dict get $spec file]] ne [file normalize $configuration_path] ? "specification" : "own"}] \
-            corners {} worst "" place "" margin "" view ""]
+            declared [spec_corners $spec $corners] corners {} worst "" place "" margin "" view ""]
 
         # A row that was not measured has no figures
         if {[dict get $line worst] eq ""} {
@@ -355,6 +422,9 @@ proc judge_rows {configuration_path table_path values_path} {
                 fail "$values_path gives row $name in '$unit', $where in '[dict get $line unit]'"
             }
             set corner [corner_of $place $corners $values_path]
+            if {[lsearch -exact [dict get $row declared] $corner] < 0} {
+                fail "$values_path gives row $name at $corner, which the configuration does not run it at"
+            }
             set margin [margin_of $value $low $high]
             if {![dict exists $per_corner $corner] || $margin < [lindex [dict get $per_corner $corner] 1]} {
                 dict set per_corner $corner [list $value $margin $place]
@@ -415,23 +485,30 @@ proc log_figures {path names} {
     return $figures
 }
 
-# Array current per bit from the leakage bench, in pA
+# Supply currents of the leakage bench in nA, and the array current per bit in pA
 proc leakage_per_bit {path bits} {
-    set figures [log_figures $path {i_vdd_unassisted_na i_vdd_deep_na i_vdd_light_na i_vddr_deep_na i_vddr_light_na}]
-    foreach name [dict keys $figures] {
+    set names {}
+    foreach supply {vdd vddr vddd} {
+        foreach mode {unassisted deep light} {
+            lappend names i_${supply}_${mode}_na
+        }
+    }
+    set figures [log_figures $path $names]
+    foreach name $names {
         if {[dict get $figures $name] <= 0} {
             fail "$path: $name is [dict get $figures $name], a supply current must be positive"
         }
     }
-    set result {}
+
+    # Add the array and the regulator
+    set result $figures
     foreach mode {unassisted deep light} {
-        dict set result ${mode}_na [dict get $figures i_vdd_${mode}_na]
-        dict set result ${mode}_pa_per_bit [expr {1000.0 * [dict get $figures i_vdd_${mode}_na] / $bits}]
+        set array [dict get $figures i_vdd_${mode}_na]
+        dict set result i_vdd_vddr_${mode}_na [expr {$array + [dict get $figures i_vddr_${mode}_na]}]
+        dict set result ${mode}_pa_per_bit [expr {1000.0 * $array / $bits}]
     }
     foreach mode {deep light} {
-        dict set result ${mode}_bias_na [dict get $figures i_vddr_${mode}_na]
-        dict set result ${mode}_total_pa_per_bit \
-            [expr {1000.0 * ([dict get $figures i_vdd_${mode}_na] + [dict get $figures i_vddr_${mode}_na]) / $bits}]
+        dict set result ${mode}_total_pa_per_bit [expr {1000.0 * [dict get $result i_vdd_vddr_${mode}_na] / $bits}]
     }
     return $result
 }
@@ -625,6 +702,7 @@ proc print_rows {corners rows} {
         set name [dict get $row name]
         puts "row.$name.kind = [dict get $row kind]"
         puts "row.$name.status = [dict get $row status]"
+        puts "row.$name.corners = [dict get $row declared]"
         if {[dict get $row worst] eq ""} {
             continue
         }
@@ -644,6 +722,7 @@ proc print_rows {corners rows} {
 proc usage {} {
     puts stderr "usage: datasheet.tcl \[--build DIR\] \[--sweeps DIR\] \[--layouts DIR\] \[--stability DIR\] \[--doc FILE\] \[--work DIR\]"
     puts stderr "       datasheet.tcl rows CONFIG TABLE.md VALUES.csv"
+    puts stderr "       datasheet.tcl corners CONFIG"
     puts stderr "       datasheet.tcl leakage LOG"
     puts stderr "       datasheet.tcl times POST_COMMAND DECK"
     puts stderr "       datasheet.tcl settle FILE START_S STOP_S"
@@ -661,6 +740,16 @@ proc run_command {command arguments} {
             if {[llength $arguments] != 3} usage
             lassign [judge_rows {*}$arguments] corners rows
             print_rows $corners $rows
+        }
+        corners {
+            if {[llength $arguments] != 1} usage
+            set path [lindex $arguments 0]
+            set configuration [read_configuration $path]
+            foreach name [corner_names $configuration] {
+                set section [corner_words $configuration $name $path]
+                puts "$name = [corner_text $section]"
+                puts "$name.line = [corner_line $section]"
+            }
         }
         leakage {
             if {[llength $arguments] != 1} usage
@@ -799,14 +888,9 @@ proc worst_of {run name} {
     return [dict get [row_of $run $name] worst]
 }
 
-proc corner_conditions {corner} {
+proc corner_conditions {run corner} {
     global runs
-    foreach section [sections_of [dict get $runs hushbank configuration] corner] {
-        if {[dict get $section name] eq $corner} {
-            return "$corner, [format %.2f [dict get $section vdd]] V, [dict get $section temp] C"
-        }
-    }
-    fail "no corner $corner in signoff/hushbank.toml"
+    return [corner_text [corner_words [dict get $runs $run configuration] $corner [file join signoff $run.toml]]]
 }
 
 # Take the retention current per bit at the corner of the current rows
@@ -814,6 +898,19 @@ set current_corner [lindex [split [dict get [row_of hushbank deep_current] place
 set leakage [leakage_per_bit [file join $macro_folder leakage $current_corner run.log] $bits]
 set access_row [row_of hushbank access]
 set access_corner [lindex [split [dict get $access_row place] " "] 0]
+
+# Read the supply currents
+set supplies {}
+foreach entry $supply_corners {
+    lassign $entry run corner
+    if {![dict exists $runs $run]} {
+        fail "the supply currents name the run $run, which is not one of $configurations"
+    }
+    corner_words [dict get $runs $run configuration] $corner [file join signoff $run.toml]
+    set log [file join [dict get $runs $run folder] spec leakage $corner run.log]
+    say "reading the supply currents in $log"
+    dict set supplies $run $corner [leakage_per_bit $log $bits]
+}
 
 # Collect the plot data
 file mkdir $work
@@ -963,29 +1060,57 @@ proc run_words {name} {
     return "$name ([dict get $report verdict])"
 }
 set version [dict get $runs hushbank report version]
-set extracted {}
-foreach section [sections_of [dict get $runs hushbank configuration] cell] {
-    if {[dict exists $section layout] && [dict get $section layout] ne ""} {
-        lappend extracted [dict get $section name]
+
+# Name the views of a run
+proc extracted_cells {run} {
+    global runs
+    set cells {}
+    foreach section [sections_of [dict get $runs $run configuration] cell] {
+        if {[dict exists $section layout] && [dict get $section layout] ne ""} {
+            lappend cells [dict get $section name]
+        }
     }
+    return $cells
 }
+
+proc run_view {run} {
+    set cells [extracted_cells $run]
+    return [expr {[llength $cells] > 0 ? "schematic with [join $cells { and }] extracted" : "schematic"}]
+}
+
+# Say how a run's benches simulate the blocks
+proc view_clause {run} {
+    set cells [extracted_cells $run]
+    if {[llength $cells] == 0} {
+        return "every block is simulated from its schematic with estimated wire loads"
+    }
+    return "[join $cells { and }] are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads"
+}
+
 set macro_run "sign-off run hushbank in $signoff_folder"
-set macro_view [expr {[llength $extracted] > 0 ? "schematic with [join $extracted { and }] extracted" : "schematic"}]
+set macro_view [run_view hushbank]
 set picture_folder [file tail $pictures]
 
-# Table of one configuration's rows, a column per corner
-proc row_table {run kinds} {
+# Rows of a run by kind
+proc rows_of {run kinds} {
     global runs
-    set corners [dict get $runs $run corners]
-    set lines {}
-    lappend lines "| Row | Limit | Unit | [join $corners { | }] | Worst at | Status |"
-    lappend lines "|---|---|---|[string repeat ---| [llength $corners]]---|---|"
+    set found {}
     foreach row [dict get $runs $run rows] {
-        if {[dict get $row kind] ni $kinds} {
-            continue
+        if {[dict get $row kind] in $kinds} {
+            lappend found $row
         }
+    }
+    return $found
+}
+
+# Table of rows, a column per corner
+proc row_table {rows columns} {
+    set lines {}
+    lappend lines "| Row | Limit | Unit | [join $columns { | }] | Worst at | Status |"
+    lappend lines "|---|---|---|[string repeat ---| [llength $columns]]---|---|"
+    foreach row $rows {
         set cells [list "[dict get $row name]: [dict get $row about]" [dict get $row limit] [dict get $row unit]]
-        foreach corner $corners {
+        foreach corner $columns {
             if {[dict exists $row corners $corner]} {
                 lassign [dict get $row corners $corner] value margin
                 lappend cells "[figure_text $value] ([margin_text $margin])"
@@ -1011,11 +1136,12 @@ proc figure_line {number path caption} {
 # Write the datasheet
 set md {}
 lappend md "# Hushbank datasheet" ""
-lappend md "Written by scripts/datasheet.tcl from the sign-off runs [run_words hushbank], [run_words hb_footer] and [run_words hb_regulator] of signoff $version in $signoff_folder, the model sweeps in $sweeps and the layouts in $layouts." ""
+set run_list [lmap name $configurations {run_words $name}]
+lappend md "Written by scripts/datasheet.tcl from the sign-off runs [join [lrange $run_list 0 end-1] {, }] and [lindex $run_list end] of signoff $version in $signoff_folder, the model sweeps in $sweeps and the layouts in $layouts." ""
 
 set deep_pct [worst_of hushbank deep_current]
 set light_pct [worst_of hushbank light_current]
-set conditions [corner_conditions $current_corner]
+set conditions [corner_conditions hushbank $current_corner]
 lappend md "Hushbank is a 256-bit six-transistor SRAM macro, 16 words of 16 bits, on IHP SG13G2 for the always-on domain of a wearable chip. It keeps its data through long sleeps at a fraction of its standby current. When you request retention, a footer switch releases the array's virtual ground (VVSS), a nanoamp regulator holds VVSS at a light (0.20 V) or a deep (0.40 V) level taken from the chip's always-on reference, and the precharge devices let the bitlines float. The raised VVSS back-biases the NMOS devices of every cell and lowers their drain voltage, so the cells leak far less while the data is kept." ""
 
 lappend md "## Features" ""
@@ -1023,7 +1149,7 @@ lappend md "- 16 words of 16 bits, one word per row, with a single read and writ
 lappend md "- two retention modes that you select with MODE: light, for short naps with a fast wake, and deep, for long sleeps"
 lappend md "- array current in retention of [figure_text $deep_pct]% (deep) and [figure_text $light_pct]% (light) of the unassisted standby current at $conditions"
 lappend md "- regulator bias of [figure_text [worst_of hushbank bias]] nA at [place_text [dict get [row_of hushbank bias] place]], from a 1 nA reference current"
-lappend md "- read access of [figure_text [dict get $access_row worst]] ns at [corner_conditions $access_corner], and the first valid read [figure_text [worst_of hushbank wake]] ns after RET falls from deep retention"
+lappend md "- read access of [figure_text [dict get $access_row worst]] ns at [corner_conditions hushbank $access_corner], and the first valid read [figure_text [worst_of hushbank wake]] ns after RET falls from deep retention"
 lappend md "- a clamp that keeps VVSS near 0.65 V if the regulator's bias or reference is lost, so the data survives at a higher current"
 lappend md "- CLK may stop while RETAINED is high" ""
 
@@ -1044,7 +1170,7 @@ foreach {pin direction function} {
     VREFD analog "deep retention level, 0.40 V from the always-on reference"
     IBIAS analog "bias, 1 nA drawn out of the pin by the always-on reference"
     VDD supply "cells, columns, footer and clamp. Its current is the array current"
-    VDDR supply "regulator. Its current and the IBIAS current are the regulator bias"
+    VDDR supply "regulator. Its current carries the IBIAS current and is the regulator bias"
     VDDD supply "sense amplifiers, row decoder, read timing and sequencer"
     VSS ground "substrate and every ground"
 } {
@@ -1058,22 +1184,20 @@ lappend md "To enter retention, you set MODE and raise RET. Entry starts at the 
 lappend md "To leave retention, you restart CLK and lower RET. RETAINED falls and the footer closes on the third edge after RET falls, and READY rises on the fifth, once the bitlines are back at VDD. A reset in any state returns the macro to the active state without losing data." ""
 
 lappend md "## Operating conditions" ""
-lappend md "The supply range is 1.08 to 1.32 V and the temperature range 0 to 70 C. Every figure below is given at the corners of the table." ""
-lappend md "| Corner | Process | VDD | Temperature | Resistors and capacitors |" "|---|---|---|---|---|"
-set process_words {tt typical ss slow ff fast sf "slow NMOS, fast PMOS" fs "fast NMOS, slow PMOS"}
-foreach section [sections_of [dict get $runs hushbank configuration] corner] {
-    set process [dict get $section process]
-    set passives [expr {[dict exists $section res] ? "[dict get $section res] (worst case for [expr {[dict get $section res] eq "wcs" ? "speed" : "leakage"}])" : "typical"}]
-    lappend md "| [dict get $section name] | [expr {[dict exists $process_words $process] ? [dict get $process_words $process] : $process}] | [format %.2f [dict get $section vdd]] V | [dict get $section temp] C | $passives |"
+lappend md "The supply range is 1.08 to 1.32 V and the temperature range 0 to 70 C. The rows of the macro and of its drawn blocks are given at the corners of the table. Rows at further corners are given with those corners under Results." ""
+set corner_header [list "| Corner | Process | VDD | Temperature | Resistors and capacitors |" "|---|---|---|---|---|"]
+lappend md {*}$corner_header
+foreach corner $corners {
+    lappend md [corner_line [corner_words [dict get $runs hushbank configuration] $corner signoff/hushbank.toml]]
 }
 lappend md ""
 
 lappend md "## Results" ""
-lappend md "The tables give, for every row, the worst figure at each corner with its margin to the limit in parentheses. A negative margin is a miss. The figures come from the $macro_run, of which signoff's verdict is [dict get $runs hushbank report verdict]. In its benches [join $extracted { and }] are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. signoff calls these rows \"met on the schematic\" because the configuration is of kind models. A row with no figures was not measured in this run." ""
+lappend md "The tables give, for every row, the worst figure at each corner with its margin to the limit in parentheses. A negative margin is a miss. The figures come from the $macro_run, of which signoff's verdict is [dict get $runs hushbank report verdict]. In its benches [view_clause hushbank]. signoff calls these rows \"met on the schematic\" because the configuration is of kind models. A row with no figures was not measured in this run." ""
 lappend md "### Rows of the specification" ""
-lappend md {*}[row_table hushbank specification] ""
+lappend md {*}[row_table [rows_of hushbank specification] $corners] ""
 lappend md "### The project's own rows" ""
-lappend md {*}[row_table hushbank own] ""
+lappend md {*}[row_table [rows_of hushbank own] $corners] ""
 lappend md "### Drawn blocks alone" ""
 lappend md "The regulator and the footer with its clamp are signed off alone in their own configurations, on their extracted netlists." ""
 lappend md "| Block | Area | DRC | LVS | Verdict |" "|---|---|---|---|---|"
@@ -1085,8 +1209,74 @@ foreach cell {hb_footer hb_regulator} {
 }
 lappend md ""
 foreach cell {hb_footer hb_regulator} {
-    lappend md "Rows of $cell (extracted layout):" "" {*}[row_table $cell {specification own}] ""
+    lappend md "Rows of $cell (extracted layout):" "" {*}[row_table [rows_of $cell {specification own}] [dict get $runs $cell corners]] ""
 }
+
+# Rows at further corners
+lappend md "### Further corners" ""
+lappend md "The configuration crossings holds the project's own rows at corners that the macro's configuration leaves out, and the rows of a bank of four arrays on one VVSS. Its figures come from the sign-off run crossings in $signoff_folder, of which signoff's verdict is [dict get $runs crossings report verdict]. In its benches [view_clause crossings]. Its further corners are these:" ""
+set crossings_configuration [dict get $runs crossings configuration]
+set macro_configuration [dict get $runs hushbank configuration]
+lappend md {*}$corner_header
+foreach corner [dict get $runs crossings corners] {
+    set line [corner_line [corner_words $crossings_configuration $corner signoff/crossings.toml]]
+    if {$corner ni $corners} {
+        lappend md $line
+    } elseif {$line ne [corner_line [corner_words $macro_configuration $corner signoff/hushbank.toml]]} {
+        fail "corner $corner of signoff/crossings.toml differs from that of signoff/hushbank.toml"
+    }
+}
+lappend md ""
+
+# Give each set of corners its own table
+set groups {}
+foreach row [dict get $runs crossings rows] {
+    dict lappend groups [dict get $row declared] $row
+}
+dict for {columns rows} $groups {
+    if {$columns eq $corners} {
+        lappend md "Rows at the corners of the macro:" ""
+    } elseif {[llength $columns] == 1} {
+        lappend md "Rows at $columns:" ""
+    } else {
+        lappend md "Rows at [join [lrange $columns 0 end-1] {, }] and [lindex $columns end]:" ""
+    }
+    lappend md {*}[row_table $rows $columns] ""
+}
+
+# Supply currents
+set supply_runs {}
+foreach entry $supply_corners {
+    lassign $entry run corner
+    dict lappend supply_runs $run $corner
+}
+set sources {}
+set views {}
+dict for {run names} $supply_runs {
+    set names_text [expr {[llength $names] == 1 ? $names : "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"}]
+    lappend sources "$names_text from $run"
+    lappend views "In the benches of $run [view_clause $run]."
+}
+set clauses [lsort -unique [lmap name [dict keys $supply_runs] {view_clause $name}]]
+if {[llength $clauses] == 1} {
+    set views [list "In these benches [lindex $clauses 0]."]
+}
+lappend md "## Supply currents" ""
+lappend md "The table gives the current that each supply draws in the active state and in both retention modes. The figures come from the leakage bench of the sign-off runs in $signoff_folder ([join $sources {, }]). [join $views { }]" ""
+lappend md "In the active state the footer is closed, so the VDD current there is the unassisted standby current. The regulator stays biased in the active state. The VDDR current carries the 1 nA drawn out of IBIAS, so it is the whole regulator bias, and in deep retention the sum of VDD and VDDR is the figure that the deep_total row compares with the unassisted current. The periphery on VDDD (sense amplifiers, row decoder, read timing and sequencer) is not gated in retention, and its current is counted in neither the array current nor the regulator bias." ""
+lappend md "| Corner | State | VDD, array (nA) | VDDR, regulator (nA) | VDD and VDDR (nA) | VDDD, periphery (nA) |" "|---|---|---|---|---|---|"
+foreach entry $supply_corners {
+    lassign $entry run corner
+    set currents [dict get $supplies $run $corner]
+    foreach mode {unassisted deep light} state {"active (unassisted)" "deep retention" "light retention"} {
+        set cells [list [corner_conditions $run $corner] $state]
+        foreach key {i_vdd i_vddr i_vdd_vddr i_vddd} {
+            lappend cells [figure_text [dict get $currents ${key}_${mode}_na]]
+        }
+        lappend md "| [join $cells { | }] |"
+    }
+}
+lappend md ""
 
 # Retention waveforms
 set figure 1
@@ -1143,12 +1333,12 @@ lappend md ""
 # Kit macro comparison
 lappend md "## Comparison with the kit's SRAM macro" ""
 set unassisted_bit [dict get $leakage unassisted_pa_per_bit]
-lappend md "The kit's own single-port macro $kit_macro holds 256 words of 16 bits ($kit_bits bits). Its Liberty files give one standby figure for the whole macro, cell_leakage_power in nW, which is divided below by the nominal supply of each file and by the number of bits. Its access time is the A_CLK to A_DOUT cell_rise at the smallest input transition and load of its table. Hushbank's figures are the VDD currents of the leakage bench at [corner_conditions $current_corner] divided by $bits bits, and the access row at [corner_conditions $access_corner]. No corner of the kit's files matches Hushbank's, so compare the figures with their corners in mind." ""
+lappend md "The kit's own single-port macro $kit_macro holds 256 words of 16 bits ($kit_bits bits). Its Liberty files give one standby figure for the whole macro, cell_leakage_power in nW, which is divided below by the nominal supply of each file and by the number of bits. Its access time is the A_CLK to A_DOUT cell_rise at the smallest input transition and load of its table. Hushbank's figures are the VDD currents of the leakage bench at [corner_conditions hushbank $current_corner] divided by $bits bits, and the access row at [corner_conditions hushbank $access_corner]. No corner of the kit's files matches Hushbank's, so compare the figures with their corners in mind." ""
 lappend md "| Macro | Corner | Standby current per bit | Access time |" "|---|---|---|---|"
-lappend md "| Hushbank, unassisted | [corner_conditions $current_corner] | [figure_text $unassisted_bit] pA | |"
-lappend md "| Hushbank, light retention | [corner_conditions $current_corner] | [figure_text [dict get $leakage light_pa_per_bit]] pA | |"
-lappend md "| Hushbank, deep retention | [corner_conditions $current_corner] | [figure_text [dict get $leakage deep_pa_per_bit]] pA ([figure_text [dict get $leakage deep_total_pa_per_bit]] pA with the regulator bias) | |"
-lappend md "| Hushbank | [corner_conditions $access_corner] | | [figure_text [dict get $access_row worst]] ns |"
+lappend md "| Hushbank, unassisted | [corner_conditions hushbank $current_corner] | [figure_text $unassisted_bit] pA | |"
+lappend md "| Hushbank, light retention | [corner_conditions hushbank $current_corner] | [figure_text [dict get $leakage light_pa_per_bit]] pA | |"
+lappend md "| Hushbank, deep retention | [corner_conditions hushbank $current_corner] | [figure_text [dict get $leakage deep_pa_per_bit]] pA ([figure_text [dict get $leakage deep_total_pa_per_bit]] pA with the regulator bias) | |"
+lappend md "| Hushbank | [corner_conditions hushbank $access_corner] | | [figure_text [dict get $access_row worst]] ns |"
 foreach entry $kit_figures {
     lassign $entry file_corner words voltage leakage_nw access_ns
     set per_bit [expr {1000.0 * $leakage_nw / $voltage / $kit_bits}]

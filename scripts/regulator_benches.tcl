@@ -3,11 +3,14 @@
 
 set rows 16
 set columns 16
+set banks 4
 set ramp 2e-6
 set stop 250e-6
 set level_window 20e-6
 set clamp_level 0.65
 set cell_tilt 0.05
+set hold_time 1e-6
+set least_split 0.9
 
 proc fmt {value} {
     return [format %.6g $value]
@@ -76,36 +79,67 @@ proc supplies {suffix ramped {drivers cells}} {
     return $lines
 }
 
-# Array and columns in retention: wordlines low, precharge off, write drivers off
-proc load {suffix} {
+# Suffix of a bank's instances and bitlines, where the first bank keeps the plain names
+proc bank_name {suffix bank} {
+    return [expr {$bank == 0 ? $suffix : "${suffix}_b$bank"}]
+}
+
+# Array and columns of one bank in retention: wordlines low, precharge off, write drivers off
+proc load {suffix {bank 0}} {
     global rows columns
+    set name [bank_name $suffix $bank]
     set wordlines [lrepeat $rows 0]
     set bitlines {}
     set complements {}
     for {set c 0} {$c < $columns} {incr c} {
-        lappend bitlines bl$c$suffix
-        lappend complements blb$c$suffix
+        lappend bitlines bl$c$name
+        lappend complements blb$c$name
     }
-    set lines [list "xarray$suffix [join $wordlines]" "+ [join $bitlines]" "+ [join $complements]" \
+    set lines [list "xarray$name [join $wordlines]" "+ [join $bitlines]" "+ [join $complements]" \
         "+ vdd$suffix vvss$suffix 0 hb_array"]
     for {set c 0} {$c < $columns} {incr c} {
-        lappend lines "xcol$c$suffix bl$c$suffix blb$c$suffix pre_n$suffix 0 0 0 vdd$suffix vvss$suffix 0 hb_column"
+        lappend lines "xcol$c$name bl$c$name blb$c$name pre_n$suffix 0 0 0 vdd$suffix vvss$suffix 0 hb_column"
     }
-    lappend lines "cvvss$suffix vvss$suffix 0 20f"
+    lappend lines "cvvss$name vvss$suffix 0 20f"
     return $lines
 }
 
-# Cell states, one line per row, the low node left free where low is empty
-proc cells {suffix command high low} {
-    global rows columns
+# Every bank of one copy on its VVSS
+proc loads {suffix count} {
     set lines {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set words {}
-        for {set c 0} {$c < $columns} {incr c} {
-            set nodes [list xarray$suffix.q_${r}_$c xarray$suffix.qb_${r}_$c]
-            if {![bit $r $c]} {
-                set nodes [lreverse $nodes]
+    for {set bank 0} {$bank < $count} {incr bank} {
+        lappend lines {*}[load $suffix $bank]
+    }
+    return $lines
+}
+
+# High and low node of every cell, in the order of the checkerboard
+proc cell_nodes {suffix count} {
+    global rows columns
+    set cells {}
+    for {set bank 0} {$bank < $count} {incr bank} {
+        set name [bank_name $suffix $bank]
+        for {set r 0} {$r < $rows} {incr r} {
+            set row {}
+            for {set c 0} {$c < $columns} {incr c} {
+                set nodes [list xarray$name.q_${r}_$c xarray$name.qb_${r}_$c]
+                if {![bit $r $c]} {
+                    set nodes [lreverse $nodes]
+                }
+                lappend row $nodes
             }
+            lappend cells $row
+        }
+    }
+    return $cells
+}
+
+# Cell states, one line per row, the low node left free where low is empty
+proc cells {suffix command high low {count 1}} {
+    set lines {}
+    foreach row [cell_nodes $suffix $count] {
+        set words {}
+        foreach nodes $row {
             lappend words "v([lindex $nodes 0])=$high"
             if {$low ne ""} {
                 lappend words "v([lindex $nodes 1])=$low"
@@ -113,6 +147,54 @@ proc cells {suffix command high low} {
         }
         lappend lines "$command [join $words]"
     }
+    return $lines
+}
+
+# Bitlines of every bank at one level, one line per bank
+proc bitlines {command suffix count level} {
+    global columns
+    set lines {}
+    for {set bank 0} {$bank < $count} {incr bank} {
+        set name [bank_name $suffix $bank]
+        set line $command
+        for {set c 0} {$c < $columns} {incr c} {
+            append line " v(bl$c$name)=$level v(blb$c$name)=$level"
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Least split of every cell towards its stored data, refused below a share of the headroom
+# One compose takes fewer than 1000 values, so each bank gets its own vectors, named apart so
+# that a compose that fails cannot leave another bank's vector in its place.
+proc cell_check {mode count} {
+    global rows least_split
+    set lines [list "* judge every cell against its stored data"]
+    set cells [cell_nodes "" $count]
+    set minima {}
+    for {set bank 0} {$bank < $count} {incr bank} {
+        set first [expr {$bank * $rows}]
+        foreach {side index} {high 0 low 1} {
+            set command "compose ${side}_${mode}_$bank values"
+            foreach row [lrange $cells $first [expr {$first + $rows - 1}]] {
+                set words {}
+                foreach nodes $row {
+                    lappend words "v([lindex $nodes $index])"
+                }
+                lappend lines "$command [join $words]"
+                set command "+"
+            }
+        }
+        lappend lines "let split_${mode}_$bank = vecmin(high_${mode}_$bank - low_${mode}_$bank)"
+        lappend minima split_${mode}_$bank
+    }
+    lappend lines "compose splits_$mode values [join $minima]"
+    lappend lines "let least_split_${mode}_mv = 1000*vecmin(splits_$mode)"
+    lappend lines "print least_split_${mode}_mv"
+    lappend lines "if least_split_${mode}_mv lt [fmt [expr {1000 * $least_split}]]*(v(vdd) - v(vvss))"
+    lappend lines "  echo \"Error: a cell is off its stored data at the $mode-mode operating point\""
+    lappend lines "end"
     return $lines
 }
 
@@ -128,117 +210,180 @@ proc write_deck {path lines} {
     puts "wrote $path ([llength $lines] lines)"
 }
 
+# Loop-gain bench with count banks on one VVSS
+proc stability_deck {title count} {
+    global hold_time
+    set step [fmt [expr {$hold_time / 10}]]
+    set time [fmt $hold_time]
+    set deck [header $title]
+    lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1"
+    # Start the bias pin 0.2 V below the supply, near the gate-source voltage of its
+    # diode-connected PMOS at 1 nA, until the held transient has found it.
+    lappend deck ".param vvss_level={deep*vref_deep+(1-deep)*vref_light} vvss_shift=0 bias_level={vdd-0.2} gate_level=0 line_level={vdd}"
+    # Allow Newton 500 iterations, because it creeps on the floating bitlines and write-driver
+    # nodes, which carry only leakage.
+    lappend deck ".options keepopinfo noinit itl1=500" ""
+    lappend deck "* supplies and pins" {*}[supplies "" 0] ""
+    lappend deck "* always-on reference" {*}[reference "" 0] ""
+    lappend deck "* regulator and footer, loop broken at the sense input"
+    lappend deck "xregulator vvss vsense vrefl vrefd deep deep_n ibias vddr 0 hb_regulator"
+    lappend deck "xfooter vvss sleep vdd 0 hb_footer"
+    lappend deck "vloop vsense vvss dc 0 ac 1" ""
+    if {$count == 1} {
+        lappend deck "* array and columns in retention"
+    } else {
+        lappend deck "* $count banks of array and columns in retention on one VVSS"
+    }
+    lappend deck {*}[loads "" $count] ""
+    # Hold only the high node of each cell in the transient's operating point, so that every
+    # cell keeps its data while the loop finds its level, with no bistable cell to resolve.
+    lappend deck "* stored data, high nodes only"
+    lappend deck {*}[cells "" .ic {{vdd}} "" $count] ""
+    # Newton started from a zero-bias guess fails at the nanoamp bias pin, at the footer's gate,
+    # whose minimum-size driver it swings past its drain junction, and on the floating bitlines,
+    # and the gmin stepping that follows drops the node sets and leaves cells at their metastable
+    # point. These nodes and VVSS are therefore set where the held transient found them.
+    lappend deck "* stored data, the levels found and the driven pins"
+    lappend deck {*}[cells "" .nodeset {{vdd}} "" $count]
+    lappend deck ".nodeset v(vvss)={vvss_level+vvss_shift} v(ibias)={bias_level} v(xfooter.footer_gate)={gate_level}"
+    lappend deck {*}[bitlines .nodeset "" $count {{line_level}}]
+    lappend deck ".nodeset v(deep)={deep*vdd} v(deep_n)={(1-deep)*vdd} v(sleep)={vdd} v(pre_n)={vdd}" ""
+    # Keep the plots small, because each of the cell check's node reads searches the whole plot
+    lappend deck "* nodes that the figures and the cell check read"
+    lappend deck ".save v(vdd) v(vvss) v(vsense) v(vrefl) v(vrefd) v(ibias) v(xfooter.footer_gate) v(bl0) i(vvdd) i(vvddr)"
+    foreach row [cell_nodes "" $count] {
+        set words {}
+        foreach nodes $row {
+            lappend words "v([lindex $nodes 0])" "v([lindex $nodes 1])"
+        }
+        lappend deck ".save [join $words]"
+    }
+    lappend deck "" ".control"
+    lappend deck "* find the deep-mode levels with every cell held at its data"
+    lappend deck "tran $step $time 0 $step"
+    lappend deck "meas tran held_level find v(vvss) at=$time"
+    lappend deck "meas tran held_reference find v(vrefd) at=$time"
+    lappend deck "meas tran held_bias find v(ibias) at=$time"
+    lappend deck "meas tran held_gate find v(xfooter.footer_gate) at=$time"
+    lappend deck "meas tran held_line find v(bl0) at=$time"
+    lappend deck "let held_shift = held_level - held_reference"
+    lappend deck "alterparam vvss_shift=\$&held_shift" "alterparam bias_level=\$&held_bias" "alterparam gate_level=\$&held_gate"
+    lappend deck "alterparam line_level=\$&held_line" ""
+    set plot 0
+    foreach {mode value level} {deep 1 vrefd light 0 vrefl} {
+        incr plot
+        # The small-signal run solves its own operating point, so the checks read the copy of it
+        # that keepopinfo leaves in op1 and op2 rather than a separate op.
+        lappend deck "* run the $mode-mode loop from the level found and read the operating point that it used"
+        lappend deck "alterparam deep=$value" "reset" "ac dec 20 1 100meg" "setplot op$plot"
+        lappend deck "let vvss_${mode}_mv = 1000*v(vvss)"
+        lappend deck "let offset_${mode}_mv = 1000*(v(vvss) - v($level))"
+        lappend deck "print vvss_${mode}_mv offset_${mode}_mv"
+        lappend deck "let array_${mode}_na = -1e9*i(vvdd)" "let bias_${mode}_na = -1e9*i(vvddr)" "print array_${mode}_na bias_${mode}_na"
+        lappend deck "* refuse an operating point that does not regulate or that draws crowbar current"
+        lappend deck "if abs(offset_${mode}_mv) gt 30"
+        lappend deck "  echo \"Error: VVSS is not regulated at the $mode-mode operating point\""
+        lappend deck "end"
+        lappend deck "if array_${mode}_na gt [expr {1000 * $count}]"
+        lappend deck "  echo \"Error: the array draws crowbar current at the $mode-mode operating point\""
+        lappend deck "end"
+        lappend deck {*}[cell_check $mode $count]
+        lappend deck "" "* measure the $mode-mode loop" "setplot ac$plot"
+        lappend deck "let loop_$mode = -v(vvss)/v(vsense)"
+        lappend deck "let loop_${mode}_db = db(loop_$mode)"
+        lappend deck "let loop_${mode}_deg = 180/pi*cph(loop_$mode)"
+        lappend deck "let dc_gain_${mode}_db = loop_${mode}_db\[0\]"
+        lappend deck "let dc_phase_${mode}_deg = loop_${mode}_deg\[0\]"
+        lappend deck "print dc_gain_${mode}_db dc_phase_${mode}_deg"
+        lappend deck "meas ac ugf_${mode}_hz when loop_${mode}_db=0 fall=last"
+        lappend deck "meas ac phase_${mode}_deg find loop_${mode}_deg at=ugf_${mode}_hz"
+        lappend deck "let pm_${mode}_deg = 180 + phase_${mode}_deg"
+        lappend deck "print pm_${mode}_deg"
+        lappend deck "wrdata loop_$mode.txt loop_${mode}_db loop_${mode}_deg" ""
+    }
+    lappend deck ".endc" ".end"
+    return $deck
+}
+
+# Start-up bench with count banks on each copy's VVSS: copy a powers up from 0 V, copy b
+# starts from the clamp level
+proc startup_deck {title count} {
+    global cell_tilt clamp_level stop level_window
+    set deck [header $title]
+    lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1" ".options noinit" ""
+    foreach {suffix ramped what} {_a 1 "powered up from 0 V" _b 0 "started from the clamp level"} {
+        lappend deck "* copy $what" {*}[supplies $suffix $ramped resistors] {*}[reference $suffix $ramped]
+        lappend deck "xregulator$suffix vvss$suffix vvss$suffix vrefl$suffix vrefd$suffix deep$suffix deep_n$suffix ibias$suffix vddr$suffix 0 hb_regulator"
+        lappend deck "xfooter$suffix vvss$suffix sleep$suffix vdd$suffix 0 hb_footer"
+        lappend deck {*}[loads $suffix $count] ""
+    }
+    lappend deck "* tilt the unpowered cells of copy a towards the checkerboard"
+    lappend deck "* The simulated cells have no mismatch, so a cell with both nodes at 0 V would stay metastable."
+    lappend deck {*}[cells _a .ic [fmt $cell_tilt] 0 $count] ""
+    lappend deck "* hold copy b at the clamp level with the sink gate at 0 V"
+    lappend deck ".ic v(vvss_b)=[fmt $clamp_level] v(xregulator_b.sink_gate)=0"
+    lappend deck {*}[cells _b .nodeset 1.1 [fmt $clamp_level] $count] ""
+    lappend deck "* nodes that the figures read"
+    set saves {}
+    foreach copy {a b} {
+        lappend saves v(vvss_$copy) v(vrefl_$copy) v(vrefd_$copy) i(vvdd_$copy)
+    }
+    lappend deck ".save [join $saves]" ""
+    set from [fmt [expr {$stop - $level_window}]]
+    set to [fmt $stop]
+    lappend deck ".control"
+    foreach {mode value reference} {deep 1 vrefd light 0 vrefl} {
+        lappend deck "* start in $mode mode" "alterparam deep=$value" "reset"
+        lappend deck "tran 0.1u $to 0 0.5u"
+        lappend deck "* refuse a run that left cells metastable"
+        foreach copy {a b} {
+            lappend deck "meas tran supply_${mode}_$copy avg i(vvdd_$copy) from=$from to=$to"
+            lappend deck "let array_${mode}_${copy}_na = -1e9*supply_${mode}_$copy" "print array_${mode}_${copy}_na"
+            lappend deck "if array_${mode}_${copy}_na gt [expr {1000 * $count}]"
+            lappend deck "  echo \"Error: the array of copy $copy draws crowbar current in $mode mode\""
+            lappend deck "end"
+        }
+        lappend deck "* judge each copy against its own reference, the worse of the two at each time"
+        lappend deck "let error_${mode}_a = v(vvss_a) - v(${reference}_a)"
+        lappend deck "let error_${mode}_b = v(vvss_b) - v(${reference}_b)"
+        lappend deck "let worst_$mode = [larger abs(error_${mode}_a) abs(error_${mode}_b)]"
+        lappend deck "let zero_$mode = 0*worst_$mode"
+        lappend deck "wrdata startup_$mode.txt worst_$mode zero_$mode"
+        lappend deck "* final level of each copy against its reference"
+        foreach copy {a b} {
+            lappend deck "meas tran final_${mode}_$copy avg error_${mode}_$copy from=$from to=$to"
+        }
+        lappend deck "let level_error_${mode}_mv = 1000*([larger abs(final_${mode}_a) abs(final_${mode}_b)])"
+        lappend deck "print level_error_${mode}_mv"
+        # Copy b starts at the clamp level, so its peak is taken from its first arrival
+        # within 15 mV of the level, where a copy that never arrives keeps the clamp level.
+        lappend deck "* peak over both copies, copy b from its first arrival near the level"
+        lappend deck "meas tran peak_${mode}_a max v(vvss_a) from=0 to=$to"
+        lappend deck "let arrival_${mode}_b = 0"
+        lappend deck "let above_${mode}_b = error_${mode}_b - 0.015"
+        lappend deck "meas tran arrival_${mode}_b when above_${mode}_b=0 fall=1"
+        lappend deck "meas tran peak_${mode}_b max v(vvss_b) from=\$&arrival_${mode}_b to=$to"
+        lappend deck "let peak_${mode}_mv = 1000*([larger peak_${mode}_a peak_${mode}_b])"
+        lappend deck "set peak_$mode = \$&peak_${mode}_mv"
+    }
+    lappend deck "* report the larger peak of the two modes"
+    lappend deck "* The two modes ran in separate plots, so their peaks are carried in variables."
+    lappend deck "let peak_deep = \$peak_deep" "let peak_light = \$peak_light"
+    lappend deck "let vvss_peak_mv = [larger peak_deep peak_light]"
+    lappend deck "print vvss_peak_mv"
+    lappend deck ".endc" ".end"
+    return $deck
+}
+
 set out_dir [expr {[llength $argv] > 0 ? [lindex $argv 0] : "benches"}]
 
-# Write the loop-gain bench
-set deck [header "Hushbank regulator loop gain, deep and light"]
-lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1" ""
-lappend deck "* supplies and pins" {*}[supplies "" 0] ""
-lappend deck "* always-on reference" {*}[reference "" 0] ""
-lappend deck "* regulator and footer, loop broken at the sense input"
-lappend deck "xregulator vvss vsense vrefl vrefd deep deep_n ibias vddr 0 hb_regulator"
-lappend deck "xfooter vvss sleep vdd 0 hb_footer"
-lappend deck "vloop vsense vvss dc 0 ac 1" ""
-lappend deck "* array and columns in retention" {*}[load ""] ""
-# Start Newton at the stored data and the driven pin levels, because an operating point that
-# falls back to gmin stepping loses the node sets and leaves cells at their metastable point.
-lappend deck "* checkerboard, with the low side at the deep level, the bitlines at VDD and the driven pins"
-lappend deck {*}[cells "" .nodeset {{vdd}} 0.4] ".nodeset v(vvss)=0.4"
-set line ".nodeset"
-for {set c 0} {$c < $columns} {incr c} {
-    append line " v(bl$c)={vdd} v(blb$c)={vdd}"
-}
-lappend deck $line
-lappend deck ".nodeset v(deep)={deep*vdd} v(deep_n)={(1-deep)*vdd} v(sleep)={vdd} v(pre_n)={vdd}" ""
-lappend deck ".control"
-foreach {mode value level} {deep 1 vrefd light 0 vrefl} {
-    lappend deck "* measure the $mode-mode loop" "alterparam deep=$value" "reset" "op"
-    lappend deck "let vvss_${mode}_mv = 1000*v(vvss)"
-    lappend deck "let offset_${mode}_mv = 1000*(v(vvss) - v($level))"
-    lappend deck "print vvss_${mode}_mv offset_${mode}_mv"
-    lappend deck "let array_${mode}_na = -1e9*i(vvdd)" "let bias_${mode}_na = -1e9*i(vvddr)" "print array_${mode}_na bias_${mode}_na"
-    lappend deck "* refuse an operating point that does not regulate or that left cells metastable"
-    lappend deck "if abs(offset_${mode}_mv) gt 30"
-    lappend deck "  echo \"Error: VVSS is not regulated at the $mode-mode operating point\""
-    lappend deck "end"
-    lappend deck "if array_${mode}_na gt 1000"
-    lappend deck "  echo \"Error: the array draws crowbar current at the $mode-mode operating point\""
-    lappend deck "end"
-    lappend deck "ac dec 20 1 100meg"
-    lappend deck "let loop_$mode = -v(vvss)/v(vsense)"
-    lappend deck "let loop_${mode}_db = db(loop_$mode)"
-    lappend deck "let loop_${mode}_deg = 180/pi*cph(loop_$mode)"
-    lappend deck "let dc_gain_${mode}_db = loop_${mode}_db\[0\]"
-    lappend deck "let dc_phase_${mode}_deg = loop_${mode}_deg\[0\]"
-    lappend deck "print dc_gain_${mode}_db dc_phase_${mode}_deg"
-    lappend deck "meas ac ugf_${mode}_hz when loop_${mode}_db=0 fall=last"
-    lappend deck "meas ac phase_${mode}_deg find loop_${mode}_deg at=ugf_${mode}_hz"
-    lappend deck "let pm_${mode}_deg = 180 + phase_${mode}_deg"
-    lappend deck "print pm_${mode}_deg"
-    lappend deck "wrdata loop_$mode.txt loop_${mode}_db loop_${mode}_deg"
-}
-lappend deck ".endc" ".end"
-write_deck [file join $out_dir stability.sp] $deck
-
-# Write the start-up bench: copy a powers up from 0 V, copy b starts from the clamp level
-set deck [header "Hushbank regulator start-up from 0 V and from the clamp level"]
-lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1" ""
-foreach {suffix ramped what} {_a 1 "powered up from 0 V" _b 0 "started from the clamp level"} {
-    lappend deck "* copy $what" {*}[supplies $suffix $ramped resistors] {*}[reference $suffix $ramped]
-    lappend deck "xregulator$suffix vvss$suffix vvss$suffix vrefl$suffix vrefd$suffix deep$suffix deep_n$suffix ibias$suffix vddr$suffix 0 hb_regulator"
-    lappend deck "xfooter$suffix vvss$suffix sleep$suffix vdd$suffix 0 hb_footer"
-    lappend deck {*}[load $suffix] ""
-}
-lappend deck "* tilt the unpowered cells of copy a towards the checkerboard"
-lappend deck "* The simulated cells have no mismatch, so a cell with both nodes at 0 V would stay metastable."
-lappend deck {*}[cells _a .ic [fmt $cell_tilt] 0] ""
-lappend deck "* hold copy b at the clamp level with the sink gate at 0 V"
-lappend deck ".ic v(vvss_b)=[fmt $clamp_level] v(xregulator_b.sink_gate)=0"
-lappend deck {*}[cells _b .nodeset 1.1 [fmt $clamp_level]] ""
-set from [fmt [expr {$stop - $level_window}]]
-set to [fmt $stop]
-lappend deck ".control"
-foreach {mode value reference} {deep 1 vrefd light 0 vrefl} {
-    lappend deck "* start in $mode mode" "alterparam deep=$value" "reset"
-    lappend deck "tran 0.1u $to 0 0.5u"
-    lappend deck "* refuse a run that left cells metastable"
-    foreach copy {a b} {
-        lappend deck "meas tran supply_${mode}_$copy avg i(vvdd_$copy) from=$from to=$to"
-        lappend deck "let array_${mode}_${copy}_na = -1e9*supply_${mode}_$copy" "print array_${mode}_${copy}_na"
-        lappend deck "if array_${mode}_${copy}_na gt 1000"
-        lappend deck "  echo \"Error: the array of copy $copy draws crowbar current in $mode mode\""
-        lappend deck "end"
-    }
-    lappend deck "* judge each copy against its own reference, the worse of the two at each time"
-    lappend deck "let error_${mode}_a = v(vvss_a) - v(${reference}_a)"
-    lappend deck "let error_${mode}_b = v(vvss_b) - v(${reference}_b)"
-    lappend deck "let worst_$mode = [larger abs(error_${mode}_a) abs(error_${mode}_b)]"
-    lappend deck "let zero_$mode = 0*worst_$mode"
-    lappend deck "wrdata startup_$mode.txt worst_$mode zero_$mode"
-    lappend deck "* final level of each copy against its reference"
-    foreach copy {a b} {
-        lappend deck "meas tran final_${mode}_$copy avg error_${mode}_$copy from=$from to=$to"
-    }
-    lappend deck "let level_error_${mode}_mv = 1000*([larger abs(final_${mode}_a) abs(final_${mode}_b)])"
-    lappend deck "print level_error_${mode}_mv"
-    # Copy b starts at the clamp level, so its peak is taken from its first arrival
-    # within 15 mV of the level, where a copy that never arrives keeps the clamp level.
-    lappend deck "* peak over both copies, copy b from its first arrival near the level"
-    lappend deck "meas tran peak_${mode}_a max v(vvss_a) from=0 to=$to"
-    lappend deck "let arrival_${mode}_b = 0"
-    lappend deck "let above_${mode}_b = error_${mode}_b - 0.015"
-    lappend deck "meas tran arrival_${mode}_b when above_${mode}_b=0 fall=1"
-    lappend deck "meas tran peak_${mode}_b max v(vvss_b) from=\$&arrival_${mode}_b to=$to"
-    lappend deck "let peak_${mode}_mv = 1000*([larger peak_${mode}_a peak_${mode}_b])"
-    lappend deck "set peak_$mode = \$&peak_${mode}_mv"
-}
-lappend deck "* report the larger peak of the two modes"
-lappend deck "* The two modes ran in separate plots, so their peaks are carried in variables."
-lappend deck "let peak_deep = \$peak_deep" "let peak_light = \$peak_light"
-lappend deck "let vvss_peak_mv = [larger peak_deep peak_light]"
-lappend deck "print vvss_peak_mv"
-lappend deck ".endc" ".end"
-write_deck [file join $out_dir startup.sp] $deck
+# Write the loop-gain and start-up benches, one bank and four banks on one VVSS
+write_deck [file join $out_dir stability.sp] [stability_deck "Hushbank regulator loop gain, deep and light" 1]
+write_deck [file join $out_dir stability_banks.sp] \
+    [stability_deck "Hushbank regulator loop gain, deep and light, $banks banks on one VVSS" $banks]
+write_deck [file join $out_dir startup.sp] [startup_deck "Hushbank regulator start-up from 0 V and from the clamp level" 1]
+write_deck [file join $out_dir startup_banks.sp] \
+    [startup_deck "Hushbank regulator start-up from 0 V and from the clamp level, $banks banks on one VVSS" $banks]
 
 # Write the hold bench: the levels that the loop holds with the array as load, deep and light,
 # and the hold and read butterflies of one more cell

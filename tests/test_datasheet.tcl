@@ -86,14 +86,64 @@ expect_failure datasheet_table_missing [rows datasheet_no_such.md datasheet_valu
 expect_failure datasheet_config_missing [run_script datasheet.tcl rows [case datasheet_no_such.toml] \
     [case datasheet_table.md] [case datasheet_values.csv]] "no such file: .*datasheet_no_such.toml"
 
+# Rows at corners that only their own configuration has
+proc crossings {config values} {
+    return [run_script datasheet.tcl rows [case $config] [case datasheet_crossings_table.md] [case $values]]
+}
+foreach {label values} {forward datasheet_crossings_values.csv reversed datasheet_crossings_values_reversed.csv} {
+    set result [crossings datasheet_crossings.toml $values]
+    expect_word datasheet_crossings_${label}_corners $result row.pm_banks.corners "tt ff"
+    expect_value datasheet_crossings_${label}_worst $result row.pm_banks.worst 46.2 1e-9
+    expect_word datasheet_crossings_${label}_place $result row.pm_banks.place ff
+    expect_value datasheet_crossings_${label}_other $result row.pm_banks.tt.margin 7.4 1e-9
+}
+set result [crossings datasheet_crossings.toml datasheet_crossings_values.csv]
+expect_word datasheet_crossings_single $result row.pm_passives.corners sf_bcs
+expect_value datasheet_crossings_passives $result row.pm_passives.sf_bcs 47.1 1e-9
+expect_word datasheet_crossings_comment $result row.bias_cold.corners tt_0c
+expect_value datasheet_crossings_cold $result row.bias_cold.tt_0c 13.6 1e-9
+expect_value datasheet_crossings_cold_margin $result row.bias_cold.tt_0c.margin 6.4 1e-9
+expect_word datasheet_rows_every_corner [rows datasheet_table.md datasheet_values.csv] row.settle.corners "tt ss ff"
+expect_failure datasheet_crossings_undeclared [crossings datasheet_crossings.toml datasheet_crossings_values_undeclared.csv] \
+    "gives row bias_cold at tt, which the configuration does not run it at"
+expect_failure datasheet_crossings_multiline [crossings datasheet_crossings_multiline.toml datasheet_crossings_values.csv] \
+    "corners '\\\[' is not a list of names on one line"
+expect_failure datasheet_crossings_unknown [crossings datasheet_crossings_unknown.toml datasheet_crossings_values.csv] \
+    "names corner 'sf_wcs', which is not one of tt, ff, sf_bcs, tt_0c"
+
+# Describe each corner from its own configuration
+set described [run_script datasheet.tcl corners [case datasheet_crossings.toml]]
+expect_word datasheet_corner_cold $described tt_0c "tt_0c, 1.20 V, 0 C"
+expect_word datasheet_corner_fast $described ff "ff, 1.32 V, 70 C"
+expect_word datasheet_corner_passives $described sf_bcs.line "| sf_bcs | slow NMOS, fast PMOS | 1.08 V | 0 C | bcs (worst case for leakage) |"
+expect_word datasheet_corner_typical $described tt.line "| tt | typical | 1.20 V | 27 C | typical |"
+expect_absent datasheet_corner_own [run_script datasheet.tcl corners $config] tt_0c
+expect_failure datasheet_corner_no_temp [run_script datasheet.tcl corners [case datasheet_crossings_no_temp.toml]] \
+    "corner tt_0c in .*datasheet_crossings_no_temp.toml has no temp"
+
 # Array current per bit over 256 bits
 set leakage [run_script datasheet.tcl leakage [case datasheet_leakage.log]]
 expect_value datasheet_leakage_unassisted $leakage unassisted_pa_per_bit 758.074 0.01
 expect_value datasheet_leakage_deep $leakage deep_pa_per_bit 162.123 0.01
 expect_value datasheet_leakage_light $leakage light_pa_per_bit 248.345 0.01
 expect_value datasheet_leakage_deep_total $leakage deep_total_pa_per_bit 221.004 0.01
+
+# Every supply in every state, and the array with the regulator
+foreach {name expected} {
+    i_vdd_unassisted_na 194.067 i_vdd_deep_na 41.5036 i_vdd_light_na 63.5762
+    i_vddr_unassisted_na 16.3112 i_vddr_deep_na 15.0734 i_vddr_light_na 15.1847
+    i_vddd_unassisted_na 891.254 i_vddd_deep_na 930.299 i_vddd_light_na 927.731
+    i_vdd_vddr_unassisted_na 210.378 i_vdd_vddr_deep_na 56.577 i_vdd_vddr_light_na 78.7609
+} {
+    expect_value datasheet_leakage_$name $leakage $name $expected 1e-3
+}
 expect_failure datasheet_leakage_missing [run_script datasheet.tcl leakage [case datasheet_leakage_missing.log]] "prints no i_vdd_light_na"
+expect_failure datasheet_leakage_no_vddr [run_script datasheet.tcl leakage [case datasheet_leakage_no_vddr.log]] "prints no i_vddr_unassisted_na"
 expect_failure datasheet_leakage_garbled [run_script datasheet.tcl leakage [case datasheet_leakage_garbled.log]] "'4.15o36e\\+01' is not a number"
+expect_failure datasheet_leakage_vddd_garbled [run_script datasheet.tcl leakage [case datasheet_leakage_vddd_garbled.log]] \
+    "i_vddd_deep_na '9.30299e\\+0.2' is not a number"
+expect_failure datasheet_leakage_negative [run_script datasheet.tcl leakage [case datasheet_leakage_negative.log]] \
+    "i_vddd_unassisted_na is -8.91254e\\+02, a supply current must be positive"
 expect_failure datasheet_leakage_no_file [run_script datasheet.tcl leakage [case datasheet_no_such.log]] "no such file"
 
 # Retention window, with time zero at RET rising
@@ -151,5 +201,9 @@ expect_failure datasheet_report_no_verdict [run_script datasheet.tcl report [cas
 
 # Refuse a wrong command line
 expect_failure datasheet_usage [run_script datasheet.tcl rows $config] "usage"
+expect_failure datasheet_usage_corners [run_script datasheet.tcl corners] "usage: datasheet.tcl"
+expect_failure datasheet_usage_leakage [run_script datasheet.tcl leakage [case datasheet_leakage.log] extra] "usage: datasheet.tcl"
+expect_failure datasheet_usage_command [run_script datasheet.tcl sheet] "usage: datasheet.tcl"
+expect_failure datasheet_usage_option [run_script datasheet.tcl --pages 2] "usage: datasheet.tcl"
 
 finish

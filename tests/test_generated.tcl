@@ -64,8 +64,156 @@ lassign [run_script regulator_benches.tcl $regulator_scratch] code output
 if {$code != 0} {
     miss generated_regulator_benches "regulator_benches.tcl exit code $code: [string trim $output]"
 } else {
-    foreach deck {hold.sp stability.sp startup.sp} {
+    foreach deck {hold.sp stability.sp startup.sp stability_banks.sp startup_banks.sp} {
         same_text generated_[file rootname $deck] [file join $regulator_scratch $deck] [file join $root benches $deck]
+    }
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Check that every bank has its own instances and bitlines, and that no instance carries m=
+proc bank_layout {name path arrays} {
+    if {![file exists $path]} {
+        miss $name "$path is missing"
+        return
+    }
+    set instances {}
+    set owners {}
+    set problems {}
+    foreach line [split [read_text $path] "\n"] {
+        if {![regexp {^(x\S+)\s} $line -> instance]} {
+            continue
+        }
+        if {[regexp {\sm\s*=} $line]} {
+            lappend problems "$instance carries m="
+        }
+        if {[dict exists $instances $instance]} {
+            lappend problems "$instance appears twice"
+        }
+        dict set instances $instance 1
+        if {[regexp {^xcol\d+\S*\s+(\S+)\s+(\S+)\s} $line -> bitline complement]} {
+            foreach net [list $bitline $complement] {
+                if {[dict exists $owners $net]} {
+                    lappend problems "$net is shared by [dict get $owners $net] and $instance"
+                }
+                dict set owners $net $instance
+            }
+        }
+    }
+    set found [llength [lsearch -all -regexp [dict keys $instances] {^xarray}]]
+    if {$found != $arrays} {
+        lappend problems "$found arrays, expected $arrays"
+    }
+    if {[dict size $owners] != 32 * $arrays} {
+        lappend problems "[dict size $owners] bitlines, expected [expr {32 * $arrays}]"
+    }
+    if {[llength $problems] > 0} {
+        miss $name [join $problems "; "]
+    } else {
+        pass $name
+    }
+}
+
+bank_layout banks_stability [file join $root benches stability_banks.sp] 4
+bank_layout banks_startup [file join $root benches startup_banks.sp] 8
+bank_layout banks_single [file join $root benches stability.sp] 1
+
+# Read the deep-mode cell check of the four-bank loop-gain deck and the nodes that it reads
+set check {}
+set highs {}
+set lows {}
+set deck [file join $root benches stability_banks.sp]
+if {[file exists $deck]} {
+    set lines [split [read_text $deck] "\n"]
+    set start [lsearch -exact $lines "* judge every cell against its stored data"]
+    if {$start >= 0} {
+        set check [lrange $lines $start [lsearch -exact -start $start $lines "end"]]
+    }
+    set side ""
+    foreach line $check {
+        regexp {^compose (high|low)_} $line -> side
+        if {[regexp {^(compose|\+) } $line]} {
+            foreach {whole node} [regexp -all -inline {v\(([^)]+)\)} $line] {
+                lappend ${side}s $node
+            }
+        }
+    }
+}
+
+# Run the cell check on nodes held by sources, high nodes at VDD and low nodes at VVSS
+# unless a case moves them, and return ngspice's exit code and output
+proc cell_check {name moved {dropped ""}} {
+    global check highs lows scratch
+    set lines [list "* cell check case $name" "vsupply vdd 0 1.2" "vground vvss 0 0.4"]
+    set index 0
+    foreach node [concat $highs $lows] level [concat [lrepeat [llength $highs] 1.2] [lrepeat [llength $lows] 0.4]] {
+        if {[dict exists $moved $node]} {
+            set level [dict get $moved $node]
+        }
+        if {$node ne $dropped} {
+            lappend lines "vcell[incr index] $node 0 $level"
+        }
+    }
+    lappend lines ".control" "op" {*}$check ".endc" ".end"
+    set path [file join $scratch $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return [run_command ngspice -b $path]
+}
+
+# Check the least split and the verdict against a known answer
+proc expect_split {name moved expected refused} {
+    set result [cell_check $name $moved]
+    lassign $result code output
+    set value [figure $output least_split_deep_mv]
+    set error [regexp {Error: a cell is off its stored data} $output]
+    if {$code != 0} {
+        miss $name "ngspice exit code $code: [string trim $output]"
+    } elseif {![string is double -strict $value]} {
+        miss $name "no least_split_deep_mv printed: [string trim $output]"
+    } elseif {abs($value - $expected) > 0.5} {
+        miss $name "least_split_deep_mv = $value, expected $expected"
+    } elseif {$error != $refused} {
+        miss $name [expr {$refused ? "the cell was not refused" : "a cell at its data was refused"}]
+    } else {
+        pass $name
+    }
+}
+
+if {[llength $highs] != 1024 || [llength $lows] != 1024} {
+    miss cell_check_nodes "the four-bank check reads [llength $highs] high and [llength $lows] low nodes, expected 1024 each"
+} else {
+    pass cell_check_nodes
+    set first_high [lindex $highs 0]
+    set first_low [lindex $lows 0]
+    set last_high [lindex $highs end]
+    set last_low [lindex $lows end]
+
+    # Check cells at their data, and a low node lifted inside and outside the allowed share
+    expect_split cell_check_held {} 800 0
+    expect_split cell_check_low_near [dict create $last_low 0.45] 750 0
+    expect_split cell_check_low_far [dict create $last_low 0.5] 700 1
+
+    # Check a flipped cell in the first bank and a metastable cell in the last
+    expect_split cell_check_flipped_first [dict create $first_high 0.4 $first_low 1.2] -800 1
+    expect_split cell_check_metastable_last [dict create $last_high 0.8 $last_low 0.8] 0 1
+
+    # Check that the least of two weak cells is taken in either order
+    expect_split cell_check_weak_first [dict create $first_low 0.9 $last_low 0.7] 300 1
+    expect_split cell_check_weak_last [dict create $first_low 0.7 $last_low 0.9] 300 1
+
+    # Check that a cell node that cannot be read voids the check
+    lassign [cell_check cell_check_missing {} $last_high] code output
+    if {[figure $output least_split_deep_mv] eq "" && [regexp {Error} $output]} {
+        pass cell_check_missing
+    } else {
+        miss cell_check_missing "a missing cell node was not refused: [string trim $output]"
     }
 }
 

@@ -15,6 +15,13 @@ scripts/gen_benches.tcl writes an ``.ic`` power-up state into every macro deck. 
 
 The same cause showed in the hold bench at ff. Its operating point, started from nodesets, put every cell of the array at about 0.87 V and drew 0.3 mA, so the loop held VVSS at 442 mV instead of its level. The bench settles the loop in a transient from an ``.ic`` state and refuses to take a margin when the array draws more than 1 uA (doc/notes/hold_open_loop.rst has what its first ``.ic`` state got wrong).
 
-The stability bench drives its logic pins through kit cells. Its operating point is started from node sets on every cell node (the high node at the supply, the low node at the deep level) and on the driven pins, so that it converges without gmin stepping, which would drop the node sets. It still refuses an operating point that does not regulate or that draws crowbar current, and at sf, 1.32 V, 0 C (a crossing outside the locked corners) the light-mode point is refused.
+The stability bench drives its logic pins through kit cells. Its operating point is started from node sets on every cell node (the high node at the supply, the low node at the deep level) and on the driven pins, so that it converges without gmin stepping, which would drop the node sets. It still refuses an operating point that does not regulate or that draws crowbar current. The section below gives the method that replaced these node sets.
 
 The start-up bench keeps its 10 kohm drivers. With kit buffers its transient stopped with "timestep too small" on a buffer's internal node 2 to 3 us in, just after the ramp of the powered-up copy ends. A gmin of 1e-15 cured one run and not the next, and a larger itl4, a smaller abstol, trapezoidal integration and rshunt did not help. signoff/pending lists it.
+
+Stability bench under mismatch
+------------------------------
+
+Node sets on every cell node were not enough under mismatch. At sf, 1.08 V, 0 C one sample of 30 settled with a metastable cell and the array drawing 131 nA, and its phase margin (73 degrees) was measured on that load. With the resized regulator, light-mode operating points at ss and sf with best-case passives fell on a 13 uA crowbar state. Direct Newton had failed to converge at the 1 nA IBIAS pin, at the footer's gate in one tt sample and at a floating bitline in one sf sample, and gmin stepping then dropped the node sets.
+
+The bench now finds its operating point in two steps. A 1 us transient with every cell's high node held by ``.ic`` settles VVSS, the IBIAS pin, the footer gate and the bitlines, and the node sets are then moved to those values before the ``ac`` run, with 500 Newton iterations allowed. The bench prints the least split of every cell against the stored checkerboard and refuses a run below 0.9 times VDD less VVSS. In 120 mismatch samples at tt and sf, and at every corner of signoff/crossings.toml, no run was refused.
