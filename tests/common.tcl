@@ -37,6 +37,14 @@ proc figure {output name} {
     return ""
 }
 
+# Read a whole file
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc pass {name} {
     puts "ok $name"
 }

@@ -18,18 +18,11 @@ proc run_folder {name} {
     return [file join $cases $name]
 }
 
-proc page_text {page} {
-    set channel [open $page r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Check that a page holds a block of lines
 proc expect_block {name page block} {
     if {![file isfile $page]} {
         miss $name "no page written"
-    } elseif {[string first $block [page_text $page]] < 0} {
+    } elseif {[string first $block [read_text $page]] < 0} {
         miss $name "page lacks:\n$block"
     } else {
         pass $name
@@ -94,7 +87,7 @@ foreach {name first second} {
         miss $name "no page written: [string trim [lindex $result 1]]"
         continue
     }
-    set text [page_text $page]
+    set text [read_text $page]
     set first_at [string first "$first\n[string repeat ~ [string length $first]]" $text]
     set second_at [string first "$second\n[string repeat ~ [string length $second]]" $text]
     if {$first_at < 0 || $second_at < 0 || $first_at > $second_at} {

@@ -69,13 +69,6 @@ if {$code != 0} {
     }
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Check that every bank has its own instances and bitlines, and that no instance carries m=
 proc bank_layout {name path arrays} {
     if {![file exists $path]} {
