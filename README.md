@@ -69,9 +69,39 @@ The drawn blocks are signed off alone in their own configurations, with zero DRC
 | hb_regulator (3120 um2) | loop gain alone into a MIM load and 20 nA, deep and light | 30 dB | 52.5 dB and 49.8 dB | ff (worst) |
 | hb_regulator | phase margin alone, deep and light | 45 degrees | 56.1 and 56.6 degrees | ff (worst) |
 
+The corners that the locked file leaves out are judged in signoff/crossings.toml, in the same CI run and with the same views:
+
+| Row | Limit | Result | Corner |
+|---|---|---|---|
+| phase margin, deep and light, each process against the other passives | 45 degrees | 66.7 and 67.0 degrees | tt and sf with best-case passives (worst) |
+| phase margin, deep and light, at the range crossings | 45 degrees | 67.4 and 67.9 degrees | ff, 1.32 V, 0 C and ss with best-case passives (worst) |
+| phase margin, deep and light, four banks on one VVSS | 45 degrees | 51.7 and 52.3 degrees | sf (worst) |
+| start-up of four banks, deep and light | 200 us | 111 us and 158 us | tt and ss (worst) |
+| start-up level error of four banks, deep and light | 15 mV | 1.1 mV and 1.0 mV | tt and ss (worst) |
+| footer on-resistance and off current at the range crossings | 60 ohm and 10 nA | 45.4 ohm and 1.30 nA | ss with best-case passives, and ff at 1.08 V, 70 C (worst) |
+| regulator bias at tt, 0 C | 20 nA | 14.2 nA | tt, 0 C |
+
 `make rules` finds no LU.b violation and no metal space violation in either layout. Four planted faults are caught: the regulator's reference select wired to the wrong levels (startup_level_deep), RETAINED raised an edge before the footer opens (sequencer_bench), the bitcell pull-ups at minimum length (deep_current on the transistors and model_deep_share on the model, whose deep array current moves from 41.5 to 93.5 nA with it), and the footer's gate via left out (LVS of hb_footer). The stretch rows are not met: deep-mode array current is 21.4% against 15%, and the regulator bias 14.7 nA against 10 nA. doc/notes/stretch_rows.rst records three attempts, each of which cost the binding phase margin row. doc/crossings.rst gives the shortest bench of each block at the range crossings that no locked corner covers, run outside CI. doc/datasheet.md gives every row at every corner with its margin, and the model's currents against temperature. It was written from a `make signoff` run of the same design in a working tree, whose rows equal those of the CI run above, and from `make model-sweeps`.
 
 The access bench also prints the bitline split when SAE fires (1002 mV at ss) and the VVSS bounce during the read (17 mV at ss, budget 30 mV). The leakage bench prints the current of every supply and the bitline drift over its averaging window (under 1 mV in both modes).
+
+### Supply currents
+
+The leakage bench prints the current of every supply in the active state (footer on, bitlines precharged) and in each retention mode. The table gives them at ff and tt from the CI run above, and at tt, 0 C from the same run of signoff/crossings.toml (regulator and footer extracted, the rest schematic). VDDR carries the regulator with the 1 nA that IBIAS draws. The periphery on VDDD is not gated in retention.
+
+| Corner | State | VDD, array (nA) | VDDR, regulator (nA) | Array plus regulator (nA) | VDDD, periphery (nA) |
+|---|---|---|---|---|---|
+| ff, 1.32 V, 70 C | active | 168.7 | 16.2 | 184.9 | 891 |
+| ff, 1.32 V, 70 C | deep | 19.4 | 14.6 | 34.0 | 930 |
+| ff, 1.32 V, 70 C | light | 40.3 | 14.7 | 54.9 | 925 |
+| tt, 1.20 V, 27 C | active | 4.55 | 15.8 | 20.3 | 26.3 |
+| tt, 1.20 V, 27 C | deep | 0.50 | 14.2 | 14.7 | 27.0 |
+| tt, 1.20 V, 27 C | light | 1.13 | 14.2 | 15.4 | 27.0 |
+| tt, 1.20 V, 0 C | active | 2.26 | 15.7 | 18.0 | 12.8 |
+| tt, 1.20 V, 0 C | deep | 0.20 | 14.2 | 14.4 | 13.0 |
+| tt, 1.20 V, 0 C | light | 0.54 | 14.2 | 14.8 | 13.0 |
+
+At ff the regulator saves far more than it costs. At tt and at 0 C the array leaks only a few nanoamps, so the regulator's 14 nA is more than the array draws unassisted, and retention saves nothing at the pins there. The bias is set by the bleed that the four-bank phase margin needs (doc/notes/stretch_rows.rst).
 
 ### Run times
 
