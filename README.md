@@ -101,7 +101,7 @@ The leakage bench prints the current of every supply in the active state (footer
 | tt, 1.20 V, 0 C | deep | 0.20 | 14.2 | 14.4 | 13.0 |
 | tt, 1.20 V, 0 C | light | 0.54 | 14.2 | 14.8 | 13.0 |
 
-At ff the regulator saves far more than it costs. At tt and at 0 C the array leaks only a few nanoamps, so the regulator's 14 nA is more than the array draws unassisted, and retention saves nothing at the pins there. The bias is set by the bleed that the four-bank phase margin needs (doc/notes/stretch_rows.rst).
+At ff the regulator saves far more than it costs. At tt and at 0 C the array leaks only a few nanoamps unassisted, so the regulator's 14 nA exceeds what it saves. Because the regulator also runs in the active state, retention still lowers VDD and VDDR together by a fifth to a quarter there. The bias is set by the bleed that the four-bank phase margin needs (doc/notes/stretch_rows.rst).
 
 ### Run times
 
