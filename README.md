@@ -32,33 +32,34 @@ Every figure below comes from the `signoff run` of CI on 8 cores, on a clean clo
 | Row | Limit | Result | Corner |
 |---|---|---|---|
 | bits read wrong after deep and light retention | 0 | 0 in both modes | all five |
-| VVSS settled within 15 mV, from RET rising, deep | 200 us | 62.8 us | ss (worst) |
-| VVSS settled within 15 mV, from RET rising, light | 200 us | 44.5 us | sf (worst) |
-| VVSS settled, deep and light, typical | 200 us | 62.0 us and 40.8 us | tt |
+| VVSS settled within 15 mV, from RET rising, deep | 200 us | 77.0 us | ss (worst) |
+| VVSS settled within 15 mV, from RET rising, light | 200 us | 29.2 us | ss (worst) |
+| VVSS settled, deep and light, typical | 200 us | 69.4 us and 24.3 us | tt |
 | read access from CLK, through the footer | 5 ns | 1.77 ns | ss |
-| deep-mode array current, share of unassisted | 30% | 21.4% (41.5 of 194 nA) | ff |
-| light-mode array current, share of unassisted | 60% | 32.8% (63.6 nA) | ff |
-| deep-mode array current plus regulator bias | 80% | 29.2% | ff |
-| regulator bias | 20 nA | 14.7 nA | tt |
-| deep hold margin, mean minus 3 sigma of 30 samples | 60 mV | 232 mV | sf, 0 C (worst) |
-| regulator phase margin, deep and light, array as load | 45 degrees | 46.8 and 47.7 degrees | sf (worst) |
-| regulator start-up, deep and light | 200 us | 125 us and 151 us | ss (worst) |
+| deep-mode array current, share of unassisted | 30% | 11.5% (19.4 of 168.7 nA) | ff |
+| light-mode array current, share of unassisted | 60% | 23.9% (40.3 nA) | ff |
+| deep-mode array current plus regulator bias | 80% | 20.2% | ff |
+| regulator bias | 20 nA | 14.2 nA | tt |
+| deep hold margin, mean minus 3 sigma of 30 samples | 60 mV | 187 mV | fs, 0 C (worst) |
+| regulator phase margin, deep and light, array as load | 45 degrees | 68.4 and 68.7 degrees | tt and sf (worst) |
+| regulator start-up, deep and light | 200 us | 102 us and 150 us | ss (worst) |
 | wake from deep retention to valid read data | 200 ns | 109 ns | ss |
-| deep-mode array current, real-number model against transistors | 20% | 0.31% | tt (worst) |
-| sequencer bench around the model, failed checks | 0 | 0 of 588 | once |
+| deep-mode array current, real-number model against transistors | 20% | 1.05% | sf (worst) |
+| sequencer bench around the model, failed checks | 0 | 0 | once |
 | sequencer setup and hold slack, routed, 5% derate | 0 ns | 8.04 ns and 0.118 ns | own slow and fast corners |
 
 The project's own rows in the same run:
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| VVSS less its reference, deep, mean and 3 sigma of 30 samples | within 15 mV | -7.1 mV | fs, 70 C (worst) |
-| VVSS less its reference, light, mean and 3 sigma of 30 samples | within 15 mV | -5.7 mV | ss, 70 C (worst) |
-| read margin of a mismatched cell, mean minus 3 sigma | 30 mV | 95 mV | ff, 70 C (worst) |
-| start-up level error, deep and light | 15 mV | 2.6 mV and 1.3 mV | fs (worst) |
-| deep-mode array current as a share of unassisted, from the model | 30% | 22.5% | ff |
+| VVSS less its reference, deep, mean and 3 sigma of 30 samples | within 15 mV | -9.6 mV | ff, 70 C (worst) |
+| VVSS less its reference, light, mean and 3 sigma of 30 samples | within 15 mV | -8.6 mV | sf, 0 C (worst) |
+| read margin of a mismatched cell, mean minus 3 sigma | 30 mV | 65.3 mV | ff, 70 C (worst) |
+| phase margin under mismatch, deep and light, mean minus 3 sigma of 30 samples | 45 degrees | 64.5 and 64.7 degrees | sf (worst of tt and sf) |
+| start-up level error, deep and light | 15 mV | 2.6 mV and 1.1 mV | ff and fs (worst) |
+| deep-mode array current as a share of unassisted, from the model | 30% | 12.2% | ff |
 | sense amplifier offset, sigma of 30 samples | 40 mV | 15.8 mV | ff (worst) |
-| bitline split at SAE less the offset, every sample | 100 mV | 281 mV | sf (worst) |
+| bitline split at SAE less the offset, every sample | 100 mV | 283 mV | sf (worst) |
 
 The drawn blocks are signed off alone in their own configurations, with zero DRC errors and an LVS match, on the extracted netlist:
 
@@ -66,8 +67,8 @@ The drawn blocks are signed off alone in their own configurations, with zero DRC
 |---|---|---|---|---|
 | hb_footer (370 um2) | footer on-resistance at the read current of 16 cells | 60 ohm | 45.4 ohm | ss (worst) |
 | hb_footer | footer and clamp current at 0.40 V, SLEEP high | 10 nA | 1.30 nA | ff (worst) |
-| hb_regulator (3120 um2) | loop gain alone into a MIM load and 20 nA, deep and light | 30 dB | 52.5 dB and 49.8 dB | ff (worst) |
-| hb_regulator | phase margin alone, deep and light | 45 degrees | 56.1 and 56.6 degrees | ff (worst) |
+| hb_regulator (44.3 x 37.8 um, 1677 um2) | loop gain alone into a MIM load and 20 nA, deep and light | 30 dB | 55.2 dB and 52.5 dB | ff (worst) |
+| hb_regulator | phase margin alone, deep and light | 45 degrees | 76.7 and 76.8 degrees | ff (worst) |
 
 The corners that the locked file leaves out are judged in signoff/crossings.toml, in the same CI run and with the same views:
 
@@ -81,9 +82,9 @@ The corners that the locked file leaves out are judged in signoff/crossings.toml
 | footer on-resistance and off current at the range crossings | 60 ohm and 10 nA | 45.4 ohm and 1.30 nA | ss with best-case passives, and ff at 1.08 V, 70 C (worst) |
 | regulator bias at tt, 0 C | 20 nA | 14.2 nA | tt, 0 C |
 
-`make rules` finds no LU.b violation and no metal space violation in either layout. Four planted faults are caught: the regulator's reference select wired to the wrong levels (startup_level_deep), RETAINED raised an edge before the footer opens (sequencer_bench), the bitcell pull-ups at minimum length (deep_current on the transistors and model_deep_share on the model, whose deep array current moves from 41.5 to 93.5 nA with it), and the footer's gate via left out (LVS of hb_footer). The stretch rows are not met: deep-mode array current is 21.4% against 15%, and the regulator bias 14.7 nA against 10 nA. doc/notes/stretch_rows.rst records three attempts, each of which cost the binding phase margin row. doc/crossings.rst gives the shortest bench of each block at the range crossings that no locked corner covers, run outside CI. doc/datasheet.md gives every row at every corner with its margin, and the model's currents against temperature. It was written from a `make signoff` run of the same design in a working tree, whose rows equal those of the CI run above, and from `make model-sweeps`.
+`make rules` finds no LU.b violation and no metal space violation in either layout. Four planted faults are caught: the regulator's reference select wired to the wrong levels (startup_level_deep, 201 mV), RETAINED raised an edge before the footer opens (sequencer_bench, 23 failed checks), the bitcell pull-ups placed as thin-oxide devices at minimum size (deep_current 34.6% on the transistors and model_deep_share 35.9% on the model), and the footer's gate via left out (LVS of hb_footer). The deep-mode stretch row is met with thick-oxide pull-ups (11.5% against 15%). The bias stretch row is not (14.2 nA against 10 nA), because the four-bank phase margin and the start-up from the clamp level hold the bleed near 11 nA. doc/notes/stretch_rows.rst records the estimate and three attempts, and signoff/pending lists it. doc/crossings.rst gives every row of both crossing configurations. doc/datasheet.md gives every row at every corner with its margin, the supply currents and the model's currents against temperature. It was written from the CI run above and from `make model-sweeps`.
 
-The access bench also prints the bitline split when SAE fires (1002 mV at ss) and the VVSS bounce during the read (17 mV at ss, budget 30 mV). The leakage bench prints the current of every supply and the bitline drift over its averaging window (under 1 mV in both modes).
+The access bench also prints the bitline split when SAE fires (1002 mV at ss) and the VVSS bounce during the read (17 mV at ss, budget 30 mV). The leakage bench prints the current of every supply and the bitline drift over its averaging window (under 1 mV in both modes at ff and tt).
 
 ### Supply currents
 
@@ -105,24 +106,26 @@ At ff the regulator saves far more than it costs. At tt and at 0 C the array lea
 
 ### Run times
 
-Times are the wall-clock time of each run in that CI sign-off run, read from its run folders, with eight runs sharing the eight cores. One ngspice run uses one thread.
+Times are the wall-clock time of each run in that CI run, read from its run folders. Eight runs shared the eight cores, and for its first hour three more runs of `make crossings` shared them too, so these figures are inflated. One ngspice run uses one thread.
 
 | Bench | Runs | Time per run | Core-minutes |
 |---|---|---|---|
-| hold | 300 | 12 to 43 s | 120 |
-| retain_light | 5 | 10.5 to 12.4 min | 57 |
-| retain_deep | 5 | 10.2 to 11.2 min | 53 |
-| sense_offset | 150 | 9 to 15 s | 30 |
-| leakage | 2 | 5.8 min | 12 |
-| planted faults | 8 | 1 s to 4.3 min | 10 |
-| model | 5 | 96 to 108 s | 9 |
-| startup | 5 | 63 to 71 s | 6 |
-| wake | 1 | 2.3 min | 2 |
-| access | 1 | 1.0 min | 1 |
-| stability | 5 | 10 to 14 s | 1 |
-| sequencer_flow, sequencer_reset, sequencer_bench | 3 | 50 s and under 1 s | 1 |
+| hold | 300 | 17 to 36 s | 115 |
+| startup_banks | 5 | 13.7 to 18.1 min | 82 |
+| retain_deep | 5 | 15.4 to 17.2 min | 81 |
+| retain_light | 5 | 13.9 to 17.0 min | 77 |
+| sense_offset | 150 | 13 to 29 s | 44 |
+| leakage | 3 | 8.1 to 8.3 min | 25 |
+| stability_banks | 5 | 2.3 to 10.6 min | 21 |
+| stability | 75 | 13 to 55 s | 23 |
+| planted faults | 8 | 1 s to 4 min | 16 |
+| model | 5 | 3.0 to 3.3 min | 16 |
+| make retain, before the build | 1 | 10.7 min | 11 |
+| startup | 5 | 87 to 111 s | 8 |
+| wake, access | 2 | 3.4 and 1.8 min | 5 |
+| footer_switch, regulator_loop, sequencer_flow, sequencer_reset, sequencer_bench | 20 | under 1 min | 1 |
 
-The simulations took about 300 core-minutes and the whole CI run 42 minutes. Run alone, a retention run takes 9 to 11 minutes and a hold run 12 to 15 s, so the sharing of cores inflates these figures. The total is over the 200 core-minutes that let CI land on a 2-core machine, and stands in signoff/pending. doc/notes/retain_run_time.rst records what was tried.
+The simulations took about 525 core-minutes and the whole CI run 90 minutes. The total is over the 200 core-minutes that let CI land on a 2-core machine, and stands in signoff/pending. doc/notes/retain_run_time.rst records what was tried.
 
 ## Pins
 

@@ -1,6 +1,6 @@
 # Hushbank datasheet
 
-Written by scripts/datasheet.tcl from the sign-off runs hushbank (PASS), hb_footer (PASS) and hb_regulator (PASS) of signoff 1.6c in build/signoff, the model sweeps in build/model/sweeps and the layouts in build/layout.
+Written by scripts/datasheet.tcl from the sign-off runs hushbank (PASS), hb_footer (PASS), hb_regulator (PASS) and crossings (PASS) of signoff 1.6c in /tmp/ci/hushbank/build/signoff, the model sweeps in build/model/sweeps and the layouts in build/layout.
 
 Hushbank is a 256-bit six-transistor SRAM macro, 16 words of 16 bits, on IHP SG13G2 for the always-on domain of a wearable chip. It keeps its data through long sleeps at a fraction of its standby current. When you request retention, a footer switch releases the array's virtual ground (VVSS), a nanoamp regulator holds VVSS at a light (0.20 V) or a deep (0.40 V) level taken from the chip's always-on reference, and the precharge devices let the bitlines float. The raised VVSS back-biases the NMOS devices of every cell and lowers their drain voltage, so the cells leak far less while the data is kept.
 
@@ -8,8 +8,8 @@ Hushbank is a 256-bit six-transistor SRAM macro, 16 words of 16 bits, on IHP SG1
 
 - 16 words of 16 bits, one word per row, with a single read and write port on the rising edge of CLK (50 MHz nominal)
 - two retention modes that you select with MODE: light, for short naps with a fast wake, and deep, for long sleeps
-- array current in retention of 21.4% (deep) and 32.8% (light) of the unassisted standby current at ff, 1.32 V, 70 C
-- regulator bias of 14.7 nA at tt, from a 1 nA reference current
+- array current in retention of 11.5% (deep) and 23.9% (light) of the unassisted standby current at ff, 1.32 V, 70 C
+- regulator bias of 14.2 nA at tt, from a 1 nA reference current
 - read access of 1.77 ns at ss, 1.08 V, 0 C, and the first valid read 109 ns after RET falls from deep retention
 - a clamp that keeps VVSS near 0.65 V if the regulator's bias or reference is lost, so the data survives at a higher current
 - CLK may stop while RETAINED is high
@@ -32,7 +32,7 @@ Hushbank is a 256-bit six-transistor SRAM macro, 16 words of 16 bits, on IHP SG1
 | VREFD | analog | deep retention level, 0.40 V from the always-on reference |
 | IBIAS | analog | bias, 1 nA drawn out of the pin by the always-on reference |
 | VDD | supply | cells, columns, footer and clamp. Its current is the array current |
-| VDDR | supply | regulator. Its current and the IBIAS current are the regulator bias |
+| VDDR | supply | regulator. Its current carries the IBIAS current and is the regulator bias |
 | VDDD | supply | sense amplifiers, row decoder, read timing and sequencer |
 | VSS | ground | substrate and every ground |
 
@@ -48,7 +48,7 @@ To leave retention, you restart CLK and lower RET. RETAINED falls and the footer
 
 ## Operating conditions
 
-The supply range is 1.08 to 1.32 V and the temperature range 0 to 70 C. Every figure below is given at the corners of the table.
+The supply range is 1.08 to 1.32 V and the temperature range 0 to 70 C. The rows of the macro and of its drawn blocks are given at the corners of the table. Rows at further corners are given with those corners under Results.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The supply range is 1.08 to 1.32 V and the temperature range 0 to 70 C. Every fi
 
 ## Results
 
-The tables give, for every row, the worst figure at each corner with its margin to the limit in parentheses. A negative margin is a miss. The figures come from the sign-off run hushbank in build/signoff, of which signoff's verdict is PASS. In its benches hb_footer and hb_regulator are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. signoff calls these rows "met on the schematic" because the configuration is of kind models. A row with no figures was not measured in this run.
+The tables give, for every row, the worst figure at each corner with its margin to the limit in parentheses. A negative margin is a miss. The figures come from the sign-off run hushbank in /tmp/ci/hushbank/build/signoff, of which signoff's verdict is PASS. In its benches hb_footer and hb_regulator are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. signoff calls these rows "met on the schematic" because the configuration is of kind models. A row with no figures was not measured in this run.
 
 ### Rows of the specification
 
@@ -68,26 +68,26 @@ The tables give, for every row, the worst figure at each corner with its margin 
 |---|---|---|---|---|---|---|---|---|---|
 | retain_deep_tt: deep mode: checkerboard and inverse written, retained, read back; bits read wrong | at most 0 | bits | 0 (0) |  |  |  |  | tt | met on the schematic |
 | retain_light_tt: light mode: checkerboard and inverse written, retained, read back; bits read wrong | at most 0 | bits | 0 (0) |  |  |  |  | tt | met on the schematic |
-| settle_deep_tt: deep mode: time from entry until the virtual ground stays within 15 mV of its level | at most 200 | us | 62 (+138) |  |  |  |  | tt | met on the schematic |
-| settle_light_tt: light mode: time from entry until the virtual ground stays within 15 mV of its level | at most 200 | us | 40.8 (+159) |  |  |  |  | tt | met on the schematic |
+| settle_deep_tt: deep mode: time from entry until the virtual ground stays within 15 mV of its level | at most 200 | us | 69.4 (+131) |  |  |  |  | tt | met on the schematic |
+| settle_light_tt: light mode: time from entry until the virtual ground stays within 15 mV of its level | at most 200 | us | 24.3 (+176) |  |  |  |  | tt | met on the schematic |
 | retain_deep: deep mode: checkerboard and inverse written, retained, read back; bits read wrong | at most 0 | bits | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | tt | met on the schematic |
 | retain_light: light mode: checkerboard and inverse written, retained, read back; bits read wrong | at most 0 | bits | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | tt | met on the schematic |
-| settle_deep: deep mode: time from entry until the virtual ground stays within 15 mV of its level | at most 200 | us | 62 (+138) | 62.8 (+137) | 28.3 (+172) | 59.7 (+140) | 39.2 (+161) | ss | met on the schematic |
-| settle_light: light mode: time from entry until the virtual ground stays within 15 mV of its level | at most 200 | us | 40.8 (+159) | 42.9 (+157) | 25.4 (+175) | 44.5 (+156) | 30.3 (+170) | sf | met on the schematic |
+| settle_deep: deep mode: time from entry until the virtual ground stays within 15 mV of its level | at most 200 | us | 69.4 (+131) | 77 (+123) | 63.4 (+137) | 66.7 (+133) | 70.8 (+129) | ss | met on the schematic |
+| settle_light: light mode: time from entry until the virtual ground stays within 15 mV of its level | at most 200 | us | 24.3 (+176) | 29.2 (+171) | 16.4 (+184) | 24.1 (+176) | 20.7 (+179) | ss | met on the schematic |
 | access: read access from the clock edge to valid data, read current through the footer | at most 5 | ns |  | 1.77 (+3.23) |  |  |  | ss | met on the schematic |
-| deep_current: deep-mode array current as a share of the unassisted standby current | at most 30 | % |  |  | 21.4 (+8.61) |  |  | ff | met on the schematic |
-| light_current: light-mode array current as a share of the unassisted standby current | at most 60 | % |  |  | 32.8 (+27.2) |  |  | ff | met on the schematic |
-| deep_total: deep-mode array current plus regulator bias as a share of the unassisted standby current | at most 80 | % |  |  | 29.2 (+50.8) |  |  | ff | met on the schematic |
-| deep_current_stretch: deep-mode array current as a share of the unassisted standby current (stretch) | at most 15 | % |  |  | 21.4 (-6.39) |  |  | ff | missed on the schematic (stretch) |
-| bias: regulator bias current, the OTA and the sink's bleed, in retention | at most 20 | nA | 14.7 (+5.27) |  |  |  |  | tt | met on the schematic |
-| bias_stretch: regulator bias current, the OTA and the sink's bleed, in retention (stretch) | at most 10 | nA | 14.7 (-4.73) |  |  |  |  | tt | missed on the schematic (stretch) |
-| hold_margin: deep-mode hold static noise margin, cell and regulator offset drawn together, mean minus three sigma | at least 60 | mV | 313 (+253) | 257 (+197) | 334 (+274) | 232 (+172) | 264 (+204) | sf, 0 C | met on the schematic |
-| pm_deep: regulator loop phase margin in deep mode, with the array's leakage as load | at least 45 | deg | 47.2 (+2.22) | 49.6 (+4.55) | 60.4 (+15.4) | 46.8 (+1.85) | 55.2 (+10.2) | sf | met on the schematic |
-| pm_light: regulator loop phase margin in light mode, with the array's leakage as load | at least 45 | deg | 48.8 (+3.81) | 49.7 (+4.68) | 62.5 (+17.5) | 47.7 (+2.74) | 58.5 (+13.5) | sf | met on the schematic |
-| startup_deep: regulator start-up in deep mode: time until the virtual ground stays within 15 mV of its level | at most 200 | us | 98.3 (+102) | 125 (+74.7) | 87.3 (+113) | 104 (+96.2) | 94.3 (+106) | ss | met on the schematic |
-| startup_light: regulator start-up in light mode: time until the virtual ground stays within 15 mV of its level | at most 200 | us | 129 (+71.5) | 151 (+49.2) | 111 (+89) | 128 (+71.9) | 121 (+78.8) | ss | met on the schematic |
+| deep_current: deep-mode array current as a share of the unassisted standby current | at most 30 | % |  |  | 11.5 (+18.5) |  |  | ff | met on the schematic |
+| light_current: light-mode array current as a share of the unassisted standby current | at most 60 | % |  |  | 23.9 (+36.1) |  |  | ff | met on the schematic |
+| deep_total: deep-mode array current plus regulator bias as a share of the unassisted standby current | at most 80 | % |  |  | 20.2 (+59.8) |  |  | ff | met on the schematic |
+| deep_current_stretch: deep-mode array current as a share of the unassisted standby current (stretch) | at most 15 | % |  |  | 11.5 (+3.49) |  |  | ff | met on the schematic (stretch) |
+| bias: regulator bias current, the OTA and the sink's bleed, in retention | at most 20 | nA | 14.2 (+5.78) |  |  |  |  | tt | met on the schematic |
+| bias_stretch: regulator bias current, the OTA and the sink's bleed, in retention (stretch) | at most 10 | nA | 14.2 (-4.22) |  |  |  |  | tt | missed on the schematic (stretch) |
+| hold_margin: deep-mode hold static noise margin, cell and regulator offset drawn together, mean minus three sigma | at least 60 | mV | 275 (+215) | 232 (+172) | 309 (+249) | 263 (+203) | 187 (+127) | fs, 0 C | met on the schematic |
+| pm_deep: regulator loop phase margin in deep mode, with the array's leakage as load | at least 45 | deg | 68.4 (+23.4) | 71.2 (+26.2) | 78.2 (+33.2) | 68.6 (+23.6) | 74.4 (+29.4) | tt | met on the schematic |
+| pm_light: regulator loop phase margin in light mode, with the array's leakage as load | at least 45 | deg | 69.4 (+24.4) | 71 (+26) | 80.3 (+35.3) | 68.7 (+23.7) | 77.2 (+32.2) | sf | met on the schematic |
+| startup_deep: regulator start-up in deep mode: time until the virtual ground stays within 15 mV of its level | at most 200 | us | 89.1 (+111) | 102 (+98.2) | 70.9 (+129) | 92.7 (+107) | 91.9 (+108) | ss | met on the schematic |
+| startup_light: regulator start-up in light mode: time until the virtual ground stays within 15 mV of its level | at most 200 | us | 131 (+69.3) | 150 (+49.6) | 82.8 (+117) | 132 (+67.6) | 94.7 (+105) | ss | met on the schematic |
 | wake: from the retention request's release to the first valid read data, deep mode | at most 200 | ns |  | 109 (+91) |  |  |  | ss | met on the schematic |
-| model_deep_current: deep-mode array current of the real-number model against the transistors | at most 20 | % | 0.31 (+19.7) | 0.304 (+19.7) | 0.044 (+20) | 0.059 (+19.9) | 0.029 (+20) | tt | met on the schematic |
+| model_deep_current: deep-mode array current of the real-number model against the transistors | at most 20 | % | 0.625 (+19.4) | 0.316 (+19.7) | 0.069 (+19.9) | 1.05 (+18.9) | 0.04 (+20) | sf | met on the schematic |
 | sequencer_bench: self-checking sequencer bench around the macro model: failed checks | at most 0 |  | 0 (0) |  |  |  |  | tt | met |
 | sequencer_reset: reset test in Icarus: outputs that are unknown after reset | at most 0 |  | 0 (0) |  |  |  |  | tt | met |
 | sequencer_setup: worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | ns | 8.04 (+8.04) |  |  |  |  | tt | met |
@@ -98,14 +98,16 @@ The tables give, for every row, the worst figure at each corner with its margin 
 
 | Row | Limit | Unit | tt | ss | ff | sf | fs | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| sense_offset_sigma: input-referred offset of the sense amplifier, one sigma over mismatch samples | at most 40 | mV | 14.7 (+25.3) | 14.5 (+25.5) | 15.8 (+24.2) | 15.7 (+24.3) | 14.4 (+25.6) | ff | met on the schematic |
-| sense_margin: bitline split of one mismatched cell at SAE, less the magnitude of the sense amplifier offset, in every sample | at least 100 | mV | 430 (+330) | 295 (+195) | 537 (+437) | 281 (+181) | 423 (+323) | sf, sample 22 | met on the schematic |
-| offset_deep: deep-mode VVSS less its reference under mismatch, mean plus and minus three sigma | at least -15, at most 15 | mV | -5.97 (+9.03) | -6.23 (+8.77) | -5.88 (+9.12) | -5.42 (+9.58) | -7.05 (+7.95) | fs, 70 C | met on the schematic |
-| offset_light: light-mode VVSS less its reference under mismatch, mean plus and minus three sigma | at least -15, at most 15 | mV | -5.23 (+9.77) | -5.75 (+9.25) | -4.96 (+10) | -5.35 (+9.65) | -5.5 (+9.5) | ss, 70 C | met on the schematic |
-| read_margin: read static noise margin of a mismatched cell, wordline high and bitlines at VDD, mean less three sigma | at least 30 | mV | 140 (+110) | 173 (+143) | 95.3 (+65.3) | 164 (+134) | 113 (+82.8) | ff, 70 C | met on the schematic |
-| model_deep_share: deep-mode array current as a share of unassisted, from the real-number model | at most 30 | % |  |  | 22.5 (+7.47) |  |  | ff | met on the schematic |
-| startup_level_deep: deep mode: the larger distance of the two start-up copies from their reference over the last 20 us | at most 15 | mV | 1.38 (+13.6) | 1.26 (+13.7) | 1.61 (+13.4) | 1.15 (+13.9) | 2.6 (+12.4) | fs | met on the schematic |
-| startup_level_light: light mode: the larger distance of the two start-up copies from their reference over the last 20 us | at most 15 | mV | 1.13 (+13.9) | 1.11 (+13.9) | 0.786 (+14.2) | 1.09 (+13.9) | 1.32 (+13.7) | fs | met on the schematic |
+| sense_offset_sigma: input-referred offset of the sense amplifier, one sigma over mismatch samples | at most 40 | mV | 14.7 (+25.3) | 14.4 (+25.6) | 15.8 (+24.2) | 15.7 (+24.3) | 14.3 (+25.7) | ff | met on the schematic |
+| sense_margin: bitline split of one mismatched cell at SAE, less the magnitude of the sense amplifier offset, in every sample | at least 100 | mV | 432 (+332) | 297 (+197) | 537 (+437) | 283 (+183) | 425 (+325) | sf, sample 22 | met on the schematic |
+| offset_deep: deep-mode VVSS less its reference under mismatch, mean plus and minus three sigma | at least -15, at most 15 | mV | -8.98 (+6.02) | -9.03 (+5.97) | -9.62 (+5.38) | -8.86 (+6.14) | -9.36 (+5.64) | ff, 70 C | met on the schematic |
+| offset_light: light-mode VVSS less its reference under mismatch, mean plus and minus three sigma | at least -15, at most 15 | mV | -8.46 (+6.54) | -8.57 (+6.43) | -8.36 (+6.64) | -8.62 (+6.38) | -8.41 (+6.59) | sf, 0 C | met on the schematic |
+| read_margin: read static noise margin of a mismatched cell, wordline high and bitlines at VDD, mean less three sigma | at least 30 | mV | 108 (+77.7) | 135 (+105) | 65.3 (+35.3) | 133 (+103) | 74 (+44) | ff, 70 C | met on the schematic |
+| model_deep_share: deep-mode array current as a share of unassisted, from the real-number model | at most 30 | % |  |  | 12.2 (+17.8) |  |  | ff | met on the schematic |
+| startup_level_deep: deep mode: the larger distance of the two start-up copies from their reference over the last 20 us | at most 15 | mV | 1.2 (+13.8) | 1.03 (+14) | 2.62 (+12.4) | 0.992 (+14) | 2.17 (+12.8) | ff | met on the schematic |
+| startup_level_light: light mode: the larger distance of the two start-up copies from their reference over the last 20 us | at most 15 | mV | 0.941 (+14.1) | 0.874 (+14.1) | 0.984 (+14) | 0.925 (+14.1) | 1.08 (+13.9) | fs | met on the schematic |
+| pm_deep_mismatch: regulator loop phase margin in deep mode, with the array's leakage as load, under mismatch, mean less three sigma | at least 45 | deg | 64.8 (+19.8) |  |  | 64.5 (+19.5) |  | sf | met on the schematic |
+| pm_light_mismatch: regulator loop phase margin in light mode, with the array's leakage as load, under mismatch, mean less three sigma | at least 45 | deg | 65.9 (+20.9) |  |  | 64.7 (+19.7) |  | sf | met on the schematic |
 
 ### Drawn blocks alone
 
@@ -114,7 +116,7 @@ The regulator and the footer with its clamp are signed off alone in their own co
 | Block | Area | DRC | LVS | Verdict |
 |---|---|---|---|---|
 | hb_footer | 370 um2 | pass | pass | PASS |
-| hb_regulator | 3123 um2 | pass | pass | PASS |
+| hb_regulator | 1677 um2 | pass | pass | PASS |
 
 Rows of hb_footer (extracted layout):
 
@@ -127,10 +129,79 @@ Rows of hb_regulator (extracted layout):
 
 | Row | Limit | Unit | tt | ss | ff | sf | fs | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| loop_gain_deep: deep mode: loop gain at 10 mHz, regulator alone into the MIM load and 20 nA | at least 30 | dB | 69.9 (+39.9) | 71.2 (+41.2) | 52.5 (+22.5) | 71.8 (+41.8) | 61.2 (+31.2) | ff | met |
-| loop_gain_light: light mode: loop gain at 10 mHz, regulator alone into the MIM load and 20 nA | at least 30 | dB | 66.8 (+36.8) | 68 (+38) | 49.8 (+19.8) | 68.4 (+38.4) | 58.5 (+28.5) | ff | met |
-| phase_margin_deep: deep mode: phase margin at the loop's unity-gain frequency | at least 45 | degrees | 56.7 (+11.7) | 58.5 (+13.5) | 56.1 (+11.1) | 56.9 (+11.9) | 57.2 (+12.2) | ff | met |
-| phase_margin_light: light mode: phase margin at the loop's unity-gain frequency | at least 45 | degrees | 57.2 (+12.2) | 58.8 (+13.8) | 56.6 (+11.6) | 57.5 (+12.5) | 57.6 (+12.6) | ff | met |
+| loop_gain_deep: deep mode: loop gain at 10 mHz, regulator alone into the MIM load and 20 nA | at least 30 | dB | 72.2 (+42.2) | 73.5 (+43.5) | 55.2 (+25.2) | 74 (+44) | 63.8 (+33.8) | ff | met |
+| loop_gain_light: light mode: loop gain at 10 mHz, regulator alone into the MIM load and 20 nA | at least 30 | dB | 69 (+39) | 70.1 (+40.1) | 52.5 (+22.5) | 70.5 (+40.5) | 61 (+31) | ff | met |
+| phase_margin_deep: deep mode: phase margin at the loop's unity-gain frequency | at least 45 | degrees | 77.5 (+32.5) | 78.8 (+33.8) | 76.7 (+31.7) | 77.8 (+32.8) | 77.5 (+32.5) | ff | met |
+| phase_margin_light: light mode: phase margin at the loop's unity-gain frequency | at least 45 | degrees | 77.7 (+32.7) | 78.9 (+33.9) | 76.8 (+31.8) | 78 (+33) | 77.7 (+32.7) | ff | met |
+
+### Further corners
+
+The configuration crossings holds the project's own rows at corners that the macro's configuration leaves out, and the rows of a bank of four arrays on one VVSS. Its figures come from the sign-off run crossings in /tmp/ci/hushbank/build/signoff, of which signoff's verdict is PASS. In its benches hb_footer and hb_regulator are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. Its further corners are these:
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| sf_bcs | slow NMOS, fast PMOS | 1.08 V | 0 C | bcs (worst case for leakage) |
+| tt_bcs | typical | 1.20 V | 27 C | bcs (worst case for leakage) |
+| ss_bcs | slow | 1.08 V | 0 C | bcs (worst case for leakage) |
+| ff_wcs | fast | 1.32 V | 70 C | wcs (worst case for speed) |
+| fs_wcs | fast NMOS, slow PMOS | 1.08 V | 70 C | wcs (worst case for speed) |
+| tt_0c | typical | 1.20 V | 0 C | typical |
+| ss_1v32_70c | slow | 1.32 V | 70 C | wcs (worst case for speed) |
+| ff_1v08_70c | fast | 1.08 V | 70 C | bcs (worst case for leakage) |
+| ff_1v32_0c | fast | 1.32 V | 0 C | bcs (worst case for leakage) |
+| sf_1v32_0c | slow NMOS, fast PMOS | 1.32 V | 0 C | typical |
+| fs_1v32_70c | fast NMOS, slow PMOS | 1.32 V | 70 C | typical |
+
+Rows at sf_bcs, tt_bcs, ss_bcs, ff_wcs and fs_wcs:
+
+| Row | Limit | Unit | sf_bcs | tt_bcs | ss_bcs | ff_wcs | fs_wcs | Worst at | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| pm_deep_passives: deep-mode phase margin, array as load, process against the other passives | at least 45 | deg | 66.8 (+21.8) | 66.7 (+21.7) | 68.2 (+23.2) | 80.1 (+35.1) | 75.5 (+30.5) | tt_bcs | met on the schematic |
+| pm_light_passives: light-mode phase margin, array as load, process against the other passives | at least 45 | deg | 67 (+22) | 67.8 (+22.8) | 67.9 (+22.9) | 81.9 (+36.9) | 78.2 (+33.2) | sf_bcs | met on the schematic |
+
+Rows at the corners of the macro:
+
+| Row | Limit | Unit | tt | ss | ff | sf | fs | Worst at | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| pm_deep_banks: deep-mode phase margin, four banks on one VVSS as load | at least 45 | deg | 53.5 (+8.47) | 55.9 (+10.9) | 77.8 (+32.8) | 51.7 (+6.74) | 71.4 (+26.4) | sf | met on the schematic |
+| pm_light_banks: light-mode phase margin, four banks on one VVSS as load | at least 45 | deg | 58.1 (+13.1) | 55.4 (+10.4) | 80.8 (+35.8) | 52.3 (+7.25) | 77.4 (+32.4) | sf | met on the schematic |
+| startup_banks_deep: deep-mode start-up of four banks on one VVSS: time until VVSS stays within 15 mV of its level | at most 200 | us | 111 (+88.6) | 110 (+89.8) | 63.9 (+136) | 103 (+96.7) | 85.7 (+114) | tt | met on the schematic |
+| startup_banks_light: light-mode start-up of four banks on one VVSS: time until VVSS stays within 15 mV of its level | at most 200 | us | 143 (+57.4) | 158 (+41.8) | 101 (+99.1) | 143 (+57.4) | 109 (+91.4) | ss | met on the schematic |
+| startup_banks_level_deep: deep-mode start-up of four banks: the larger distance of the two copies from their reference over the last 20 us | at most 15 | mV | 1.1 (+13.9) | 1.02 (+14) | 0.634 (+14.4) | 1 (+14) | 0.937 (+14.1) | tt | met on the schematic |
+| startup_banks_level_light: light-mode start-up of four banks: the larger distance of the two copies from their reference over the last 20 us | at most 15 | mV | 0.733 (+14.3) | 1.03 (+14) | 0.165 (+14.8) | 0.925 (+14.1) | 0.325 (+14.7) | ss | met on the schematic |
+
+Rows at ss_1v32_70c, ff_1v08_70c, ff_1v32_0c, sf_1v32_0c, fs_1v32_70c, ff_wcs and ss_bcs:
+
+| Row | Limit | Unit | ss_1v32_70c | ff_1v08_70c | ff_1v32_0c | sf_1v32_0c | fs_1v32_70c | ff_wcs | ss_bcs | Worst at | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pm_deep_crossings: deep-mode phase margin, array as load, at the range crossings | at least 45 | deg | 71.1 (+26.1) | 77.6 (+32.6) | 67.4 (+22.4) | 68.4 (+23.4) | 75.1 (+30.1) | 80.1 (+35.1) | 68.2 (+23.2) | ff_1v32_0c | met on the schematic |
+| pm_light_crossings: light-mode phase margin, array as load, at the range crossings | at least 45 | deg | 71.6 (+26.6) | 79.8 (+34.8) | 70.8 (+25.8) | 69 (+24) | 78.2 (+33.2) | 81.9 (+36.9) | 67.9 (+22.9) | ss_bcs | met on the schematic |
+| footer_ron_crossings: footer on-resistance with SLEEP low at the read current of 16 cells, at the range crossings | at most 60 | ohm | 31.8 (+28.2) | 35.1 (+24.9) | 18.4 (+41.6) | 22.9 (+37.1) | 25.6 (+34.4) | 23.9 (+36.1) | 45.4 (+14.6) | ss_bcs | met on the schematic |
+| footer_off_crossings: footer and clamp current into VVSS at the deep level with SLEEP high, at the range crossings | at most 10 | nA | 0.127 (+9.87) | 1.3 (+8.7) | 0.0444 (+9.96) | 0.00516 (+9.99) | 0.709 (+9.29) | 1.3 (+8.7) | 0.00262 (+10) | ff_1v08_70c | met on the schematic |
+
+Rows at tt_0c:
+
+| Row | Limit | Unit | tt_0c | Worst at | Status |
+|---|---|---|---|---|---|
+| bias_cold: regulator bias current, the OTA and the sink's bleed, in deep retention at tt, 0 C | at most 20 | nA | 14.2 (+5.79) | tt_0c | met on the schematic |
+
+## Supply currents
+
+The table gives the current that each supply draws in the active state and in both retention modes. The figures come from the leakage bench of the sign-off runs in /tmp/ci/hushbank/build/signoff (ff and tt from hushbank, tt_0c from crossings). In these benches hb_footer and hb_regulator are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads.
+
+In the active state the footer is closed, so the VDD current there is the unassisted standby current. The regulator stays biased in the active state. The VDDR current carries the 1 nA drawn out of IBIAS, so it is the whole regulator bias, and in deep retention the sum of VDD and VDDR is the figure that the deep_total row compares with the unassisted current. The periphery on VDDD (sense amplifiers, row decoder, read timing and sequencer) is not gated in retention, and its current is counted in neither the array current nor the regulator bias.
+
+| Corner | State | VDD, array (nA) | VDDR, regulator (nA) | VDD and VDDR (nA) | VDDD, periphery (nA) |
+|---|---|---|---|---|---|
+| ff, 1.32 V, 70 C | active (unassisted) | 169 | 16.2 | 185 | 891 |
+| ff, 1.32 V, 70 C | deep retention | 19.4 | 14.6 | 34 | 930 |
+| ff, 1.32 V, 70 C | light retention | 40.3 | 14.7 | 54.9 | 925 |
+| tt, 1.20 V, 27 C | active (unassisted) | 4.55 | 15.8 | 20.3 | 26.3 |
+| tt, 1.20 V, 27 C | deep retention | 0.498 | 14.2 | 14.7 | 27 |
+| tt, 1.20 V, 27 C | light retention | 1.13 | 14.2 | 15.4 | 27 |
+| tt_0c, 1.20 V, 0 C | active (unassisted) | 2.26 | 15.7 | 18 | 12.8 |
+| tt_0c, 1.20 V, 0 C | deep retention | 0.2 | 14.2 | 14.4 | 13 |
+| tt_0c, 1.20 V, 0 C | light retention | 0.539 | 14.2 | 14.8 | 13 |
 
 ## Retention
 
@@ -144,13 +215,13 @@ Figure 1 shows VVSS in the first retention window of the retention benches (reta
 
 Figures 2 and 3 give the regulator's loop gain, broken at its sense input, with the array in retention as its load. The phase margin rows above are measured from these curves at the unity-gain frequency.
 
-![Loop gain and phase in deep mode, every corner. Stability bench of the hushbank configuration, records in build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.](datasheet/loop_deep.png)
+![Loop gain and phase in deep mode, every corner. Stability bench of the hushbank configuration, records in /tmp/ci/hushbank/build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.](datasheet/loop_deep.png)
 
-*Figure 2.* Loop gain and phase in deep mode, every corner. Stability bench of the hushbank configuration, records in build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.
+*Figure 2.* Loop gain and phase in deep mode, every corner. Stability bench of the hushbank configuration, records in /tmp/ci/hushbank/build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.
 
-![Loop gain and phase in light mode, every corner. Stability bench of the hushbank configuration, records in build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.](datasheet/loop_light.png)
+![Loop gain and phase in light mode, every corner. Stability bench of the hushbank configuration, records in /tmp/ci/hushbank/build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.](datasheet/loop_light.png)
 
-*Figure 3.* Loop gain and phase in light mode, every corner. Stability bench of the hushbank configuration, records in build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.
+*Figure 3.* Loop gain and phase in light mode, every corner. Stability bench of the hushbank configuration, records in /tmp/ci/hushbank/build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.
 
 ## Current against temperature (model)
 
@@ -162,26 +233,26 @@ The figures of this section come from the real-number model of the macro, not fr
 
 | Corner | Temperature | Unassisted (nA) | Deep array (nA) | Light array (nA) | Bias, deep (nA) | Deep share |
 |---|---|---|---|---|---|---|
-| tt | 0 C | 2.66 | 0.428 | 0.973 | 14.7 | 16.1% |
-| tt | 70 C | 24.6 | 4.83 | 8.06 | 14.8 | 19.7% |
-| ss | 0 C | 0.361 | 0.0479 | 0.128 | 14.7 | 13.3% |
-| ss | 70 C | 1.88 | 0.516 | 0.773 | 14.7 | 27.4% |
-| ff | 0 C | 18.8 | 3.74 | 7.19 | 14.8 | 19.9% |
-| ff | 70 C | 184 | 41.5 | 63.7 | 15.1 | 22.5% |
-| sf | 0 C | 1.45 | 0.464 | 0.746 | 14.7 | 32.1% |
-| sf | 70 C | 13.8 | 8.23 | 9.3 | 14.8 | 59.6% |
-| fs | 0 C | 3.26 | 0.327 | 0.856 | 14.7 | 10% |
-| fs | 70 C | 51.4 | 5.77 | 12.4 | 14.7 | 11.2% |
+| tt | 0 C | 1.87 | 0.229 | 0.571 | 14.2 | 12.2% |
+| tt | 70 C | 21.4 | 2.56 | 5.49 | 14.3 | 12% |
+| ss | 0 C | 0.193 | 0.0207 | 0.0551 | 14.2 | 10.7% |
+| ss | 70 C | 1.37 | 0.204 | 0.392 | 14.2 | 15% |
+| ff | 0 C | 15.1 | 2.03 | 4.73 | 14.3 | 13.5% |
+| ff | 70 C | 159 | 19.4 | 40.4 | 14.6 | 12.2% |
+| sf | 0 C | 0.443 | 0.0782 | 0.154 | 14.2 | 17.7% |
+| sf | 70 C | 5.97 | 1.35 | 2.09 | 14.3 | 22.6% |
+| fs | 0 C | 2.96 | 0.269 | 0.722 | 14.2 | 9.08% |
+| fs | 70 C | 50.2 | 4.94 | 11.5 | 14.2 | 9.85% |
 
 A long deep retention on the model keeps every bit at every corner below.
 
 | Corner | Model time | Bits read wrong | VVSS range (mV) | VVSS at the end (mV) | Mean array current (nA) |
 |---|---|---|---|---|---|
-| tt | 1 s | 0 | 106 to 398 | 398 | 0.949 |
-| ss | 1 s | 0 | 91.5 to 398 | 398 | 0.0485 |
-| ff | 1 s | 0 | 147 to 398 | 398 | 41.5 |
-| sf | 1 s | 0 | 102 to 398 | 398 | 0.464 |
-| fs | 1 s | 0 | 133 to 397 | 397 | 5.77 |
+| tt | 1 s | 0 | 100 to 398 | 398 | 0.512 |
+| ss | 1 s | 0 | 93.1 to 398 | 398 | 0.0213 |
+| ff | 1 s | 0 | 118 to 397 | 397 | 19.4 |
+| sf | 1 s | 0 | 95.7 to 398 | 398 | 0.0782 |
+| fs | 1 s | 0 | 101 to 398 | 398 | 4.94 |
 
 ## Comparison with the kit's SRAM macro
 
@@ -189,9 +260,9 @@ The kit's own single-port macro RM_IHPSG13_1P_256x16_c2_bm_bist holds 256 words 
 
 | Macro | Corner | Standby current per bit | Access time |
 |---|---|---|---|
-| Hushbank, unassisted | ff, 1.32 V, 70 C | 758 pA | |
-| Hushbank, light retention | ff, 1.32 V, 70 C | 248 pA | |
-| Hushbank, deep retention | ff, 1.32 V, 70 C | 162 pA (221 pA with the regulator bias) | |
+| Hushbank, unassisted | ff, 1.32 V, 70 C | 659 pA | |
+| Hushbank, light retention | ff, 1.32 V, 70 C | 157 pA | |
+| Hushbank, deep retention | ff, 1.32 V, 70 C | 75.9 pA (133 pA with the regulator bias) | |
 | Hushbank | ss, 1.08 V, 0 C | | 1.77 ns |
 | RM_IHPSG13_1P_256x16_c2_bm_bist | typical, 1.20 V, 25 C | 10.1 pA | 2.98 ns |
 | RM_IHPSG13_1P_256x16_c2_bm_bist | slow, 1.08 V, 125 C | 73.8 pA | 4.99 ns |
@@ -205,9 +276,9 @@ The regulator bias is shared by the whole bank, so its share per bit falls as th
 
 The regulator and the footer with its clamp are drawn. The array and the periphery are schematic with estimated wire loads and have no layout yet.
 
-![Layout of hb_regulator, 236.4 by 13.2 um, from build/layout/hb_regulator.gds.](datasheet/hb_regulator.png)
+![Layout of hb_regulator, 44.3 by 37.8 um, from build/layout/hb_regulator.gds.](datasheet/hb_regulator.png)
 
-*Figure 5.* Layout of hb_regulator, 236.4 by 13.2 um, from build/layout/hb_regulator.gds.
+*Figure 5.* Layout of hb_regulator, 44.3 by 37.8 um, from build/layout/hb_regulator.gds.
 
 ![Layout of hb_footer, 29.1 by 12.7 um, from build/layout/hb_footer.gds.](datasheet/hb_footer.png)
 
