@@ -12,3 +12,5 @@ Fix
 ---
 
 The pull-up channel is 0.40 um, so its subthreshold slope and DIBL are those of a long device. The same single-cell run with 0.50 um gave about 20% of unassisted at 0.40 V. The array uses 0.40 um, which fits the 2.2 um cell pitch, and the deep_current row of the leakage bench checks the result on the whole array.
+
+The pull-up was later made a thick-oxide device, 0.30 by 0.40 um, which meets the deep-mode stretch row (doc/notes/stretch_rows.rst).
