@@ -31,3 +31,18 @@ Cause: the model sweeps (``make model-sweeps``) found the model 20% high at tt, 
 
 Fix: every characterisation sweep stops half a step past its last point. The tt corner then agreed within 0.31% at 27 C and 0.02% at 70 C.
 
+
+Headroom sweep with thick-oxide pull-ups
+----------------------------------------
+
+After the pull-ups became thick-oxide devices, the model bench stopped at tt and ss, 0 C. The characterisation takes a butterfly of a matched cell at headrooms down to 0.06 V, and below 0.09 to 0.12 V at the cold corners the two transfer curves no longer shared a span along the diagonal, so the butterfly script refused them.
+
+Cause
+~~~~~
+
+With the thick-oxide pull-up the inverters lose their gain at 0.06 to 0.12 V of headroom, depending on the corner, so the cell has no butterfly at all there. The thin-oxide cell had kept a small one down to 0.06 V.
+
+Fix
+~~~
+
+scripts/model_characterise.tcl counts a headroom whose curves share no span as one where the cell holds nothing, once a larger headroom has given a margin, and stops the sweep there. Any other butterfly failure still stops the bench. The model bench then gave retention_headroom_mv = 120 at tt and ss, 0 C, and every run of `make model-sweeps` passed.
