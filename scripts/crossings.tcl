@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Range crossing runs and their page
 
+source [file join [file dirname [file normalize [info script]]] records.tcl]
 cd [file dirname [file dirname [file normalize [info script]]]]
 
 set document doc/crossings.rst
@@ -19,19 +20,6 @@ proc slurp {path} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-# Split a Markdown table line into trimmed cells
-# signoff escapes a bar inside a cell as \|, so those are kept whole.
-proc table_cells {line} {
-    if {![regexp {^\|(.*)\|$} $line -> inner]} {
-        error "not a table line: $line"
-    }
-    set cells {}
-    foreach cell [split [string map [list "\\|" \x01] $inner] |] {
-        lappend cells [string map [list \x01 |] [string trim $cell]]
-    }
-    return $cells
 }
 
 # Read the spec/table.md of a run

@@ -290,13 +290,10 @@ proc read_table {path} {
         if {$line eq ""} {
             continue
         }
-        if {![regexp {^\|(.*)\|$} $line -> inner]} {
+        if {![regexp {^\|.*\|$} $line]} {
             fail "$path line $number is not a table row: $line"
         }
-        set cells {}
-        foreach cell [split $inner |] {
-            lappend cells [string trim $cell]
-        }
+        set cells [table_cells $line]
         if {!$seen_header} {
             if {$cells ne $header} {
                 fail "$path line $number is not the header '| [join $header { | }] |'"

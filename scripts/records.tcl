@@ -1,4 +1,4 @@
-# Numeric record reading shared by the measurement scripts
+# Record reading shared by the measurement and document scripts
 
 proc is_number {word} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word
@@ -60,4 +60,17 @@ proc figure_of {text name source} {
         fail "$source printed no number for $name"
     }
     return $value
+}
+
+# Split a Markdown table line into trimmed cells
+# signoff escapes a bar inside a cell as \|, so those are kept whole.
+proc table_cells {line} {
+    if {![regexp {^\|(.*)\|$} $line -> inner]} {
+        error "not a table line: $line"
+    }
+    set cells {}
+    foreach cell [split [string map [list "\\|" \x01] $inner] |] {
+        lappend cells [string map [list \x01 |] [string trim $cell]]
+    }
+    return $cells
 }
