@@ -103,6 +103,38 @@ expect_block crossings_sampled_row [file join $output_folder crossings_order_giv
      - 3.2
 "
 
+# Check the figures at each corner, least and greatest in either order of the samples
+set page [file join $output_folder crossings_order_given.rst]
+expect_block crossings_corner_single $page "   * - pm_deep_passives
+     - sf_bcs
+     - 44.498
+     - 44.498
+     - deg
+   * - pm_deep_passives
+     - tt_bcs
+     - 46.781
+     - 46.781
+     - deg
+"
+expect_block crossings_corner_statistic $page "   * - offset_deep
+     - fs_1v32_70c
+     - -7.1
+     - 3.2
+     - mV
+"
+expect_block crossings_corner_samples_rising $page "   * - sense_margin
+     - ss_rcbcs
+     - 205.25
+     - 420.75
+     - mV
+"
+expect_block crossings_corner_samples_falling $page "   * - sense_margin
+     - ff_rcwcs
+     - 90
+     - 150
+     - mV
+"
+
 # Check that missing or garbled runs write no page
 expect_refused crossings_missing [write_page missing signoff/crossings.toml [run_folder crossings_no_such]] "no spec table"
 expect_refused crossings_garbled [write_page garbled signoff/crossings.toml [run_folder crossings_garbled]] "7 cells instead of 8"
@@ -114,6 +146,8 @@ expect_refused crossings_unmeasured_values [write_page unmeasured_values signoff
 expect_refused crossings_no_netlists [write_page no_netlists signoff/crossings.toml [run_folder crossings_no_netlists]] "no netlists"
 expect_refused crossings_netlist_unknown [write_page netlist_unknown signoff/crossings.toml [run_folder crossings_netlist_unknown]] "cannot tell how .*hb_footer.spice was netlisted"
 expect_refused crossings_second_bad [write_page second_bad signoff/crossings.toml [run_folder crossings_run] crossings/crossings_heavy.toml [run_folder crossings_garbled]] "7 cells"
+expect_refused crossings_values_missing [write_page values_missing signoff/crossings.toml [run_folder crossings_values_missing]] "no spec values"
+expect_refused crossings_values_garbled [write_page values_garbled signoff/crossings.toml [run_folder crossings_values_garbled]] "'n/a' where a number belongs"
 expect_refused crossings_usage [write_page usage signoff/crossings.toml] "usage"
 expect_failure crossings_cores [run_script crossings.tcl -j many] "usage"
 

@@ -1,0 +1,3 @@
+* hb_bitcell
+.subckt hb_bitcell BL BLB WL Q QB VDD VVSS VSUB
+.ends hb_bitcell
