@@ -389,29 +389,23 @@ write_deck [file join $out_dir startup_banks.sp] \
 # and the hold and read butterflies of one more cell
 set settle_stop 6e-6
 set window 2e-6
-set quiet_sources {vvdd vvddr vvddd vsleep_src vrefl_src vrefd_src iibias vdeep_src}
+set sweep_step 0.001
 set deck [header "Hushbank regulator levels, hold and read margin of one cell"]
-lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40" ""
-# Skip the direct Newton attempt, which never converges from the stored data and costs
-# a quarter of the run before gmin stepping takes over.
-lappend deck ".options noopiter" ""
+# The light mode and the sweeps rerun the deck with other parameters, which keeps the mismatch
+# of every device. The sweeps leave out everything but the cell under test, because the array
+# would otherwise be evaluated at every point.
+lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1 cell_only=0" ""
+lappend deck ".if (cell_only == 0)" ""
 lappend deck "* supplies" "vvdd vdd 0 {vdd}" "vvddr vddr 0 {vdd}" "vvddd vddd 0 {vdd}" ""
 lappend deck "* always-on reference" {*}[reference "" 0] ""
 lappend deck "* mode pin, footer open, precharge off"
-lappend deck "vdeep_src deep_src 0 {vdd}"
+lappend deck "vdeep_src deep_src 0 {deep*vdd}"
 lappend deck "xdeep deep deep_src vddd 0 sg13g2_buf_1" "xdeep_n deep_n deep vddd 0 sg13g2_inv_1"
 lappend deck "vsleep_src sleep_src 0 {vdd}" "xsleep pre_n sleep_src vddd 0 sg13g2_buf_1"
 lappend deck "xregulator vvss vvss vrefl vrefd deep deep_n ibias vddr 0 hb_regulator"
 lappend deck "xfooter vvss pre_n vdd 0 hb_footer" ""
-lappend deck "* array and columns in retention" {*}[load ""] ""
-lappend deck "* cell under test on its own supply and VVSS branch, bitlines at VDD, its nodes forced in turn"
-lappend deck "vvdd_test vdd_test 0 {vdd}" "vwl_test wl_test 0 0"
-lappend deck "xtest vdd_test vdd_test wl_test q_test qb_test vdd_test vvss_test 0 hb_bitcell"
-lappend deck "rtie vvss vvss_test 1e-3"
-foreach node {vvss q qb} {
-    lappend deck "vforce_$node force_$node 0 0" "rforce_$node force_$node [expr {$node eq "vvss" ? "vvss_test" : "${node}_test"}] 1e12"
-}
-lappend deck ""
+lappend deck "* array and columns in retention, with the cell under test on VVSS" {*}[load ""]
+lappend deck "rtie vvss vvss_test 1e-3" ""
 # Set only the high node of each cell, so that the operating point closes the loop
 # and finds VVSS, where a forced low node would hold VVSS and leave the OTA open.
 lappend deck "* stored data, high nodes only"
@@ -421,15 +415,38 @@ for {set c 0} {$c < $columns} {incr c} {
     append line " v(bl$c)={vdd} v(blb$c)={vdd}"
 }
 lappend deck $line ""
+# Start Newton at the mode's level, the bias pin's diode voltage and the driven pins, so that the
+# operating point converges directly. Gmin stepping would take three times the iterations, and
+# each iteration pays for the held nodes.
+lappend deck "* starting levels of the operating point"
+lappend deck ".nodeset v(vvss)={deep*vref_deep+(1-deep)*vref_light} v(ibias)={vdd-0.2} v(xfooter.footer_gate)=0"
+lappend deck ".nodeset v(deep)={deep*vdd} v(deep_n)={(1-deep)*vdd} v(pre_n)={vdd}" ""
+lappend deck "* nodes that the figures and the cell check read"
+lappend deck ".save v(vdd) v(vvss) v(vrefl) v(vrefd) i(vvdd) v(q_test) v(qb_test)"
+foreach row [cell_nodes "" 1] {
+    set words {}
+    foreach nodes $row {
+        lappend words "v([lindex $nodes 0])" "v([lindex $nodes 1])"
+    }
+    lappend deck ".save [join $words]"
+}
+lappend deck "" ".endif" ""
+lappend deck "* cell under test on its own supply, bitlines at VDD, its nodes forced in turn"
+lappend deck "vvdd_test vdd_test 0 {vdd}" "vwl_test wl_test 0 0"
+lappend deck "xtest vdd_test vdd_test wl_test q_test qb_test vdd_test vvss_test 0 hb_bitcell"
+foreach node {vvss q qb} {
+    lappend deck "vforce_$node force_$node 0 0" "rforce_$node force_$node [expr {$node eq "vvss" ? "vvss_test" : "${node}_test"}] 1e12"
+}
+lappend deck ""
 
-# Settle the loop from the operating point, take its level and refuse one still moving
-proc level {mode reference} {
-    global settle_stop window
-    set early_from [fmt [expr {$settle_stop - 3 * $window}]]
-    set early_to [fmt [expr {$settle_stop - 2 * $window}]]
-    set late_from [fmt [expr {$settle_stop - $window}]]
-    set to [fmt $settle_stop]
-    set lines [list "* settle the loop in $mode mode and take its level" "tran 0.2u $to 0 0.5u"]
+# Take the level of one mode at the end of its window and refuse one still moving
+proc level {mode reference stop} {
+    global window
+    set early_from [fmt [expr {$stop - 3 * $window}]]
+    set early_to [fmt [expr {$stop - 2 * $window}]]
+    set late_from [fmt [expr {$stop - $window}]]
+    set to [fmt $stop]
+    set lines [list "* take the $mode-mode level"]
     lappend lines "meas tran ${mode}_early avg v(vvss) from=$early_from to=$early_to"
     lappend lines "meas tran ${mode}_late avg v(vvss) from=$late_from to=$to"
     lappend lines "meas tran ${mode}_reference avg v($reference) from=$late_from to=$to"
@@ -448,32 +465,50 @@ proc level {mode reference} {
     return $lines
 }
 
-lappend deck ".control" {*}[level deep vrefd]
-lappend deck "let vhold = deep_late" "let vmax = v(vdd)\[0\]"
-lappend deck "let light_level = v(vrefl_src)\[0\]" "let deep_level = v(vrefd_src)\[0\]"
-lappend deck "* Keep the levels in variables, because the vectors of the tran plot are gone once a dc plot is current"
-lappend deck "set sweep_end = \$&vmax" "set light_level = \$&light_level" "set deep_level = \$&deep_level" ""
-lappend deck "* Hold the test cell's VVSS at the deep level just found, because the crowbar"
-lappend deck "* current of a forced inverter would pull the nanoamp loop off its level."
-lappend deck "alter vforce_vvss dc = \$&vhold" "alter rforce_vvss 1e-3" "alter rtie 1e12"
-# Turn off everything but the cell under test for the sweeps, because the operating point of
-# each sweep then converges at once instead of gmin stepping the whole array, which halves the run.
-lappend deck "* switch off the array, regulator and pins while the cell under test is swept"
-foreach source $quiet_sources {
-    lappend deck "alter $source dc = 0"
+# Least split of every cell towards its stored data at the last point of the window, refused
+# below a share of the headroom
+proc held_cells {mode} {
+    global least_split
+    set index ${mode}_index
+    set lines [list "* judge every cell against its stored data at the end of the $mode-mode window"]
+    lappend lines "let $index = length(time) - 1"
+    set cells [cell_nodes "" 1]
+    lappend cells [list {q_test qb_test}]
+    foreach {side position} {high 0 low 1} {
+        set command "compose ${side}_$mode values"
+        foreach row $cells {
+            set words {}
+            foreach nodes $row {
+                lappend words "v([lindex $nodes $position])\[$index\]"
+            }
+            lappend lines "$command [join $words]"
+            set command "+"
+        }
+    }
+    lappend lines "let least_split_${mode}_mv = 1000*vecmin(high_$mode - low_$mode)"
+    lappend lines "print least_split_${mode}_mv"
+    lappend lines "if least_split_${mode}_mv lt [fmt [expr {1000 * $least_split}]]*(v(vdd)\[$index\] - v(vvss)\[$index\])"
+    lappend lines "  echo \"Error: a cell is off its stored data at the end of the $mode-mode window\""
+    lappend lines "end"
+    return $lines
 }
+
+set stop [fmt $settle_stop]
+lappend deck ".control" "* settle the loop in deep mode" "tran 0.2u $stop 0 0.5u"
+lappend deck {*}[level deep vrefd $settle_stop] {*}[held_cells deep]
+lappend deck "* keep the deep level and the supply, because reset drops the circuit's vectors"
+lappend deck "let vhold = deep_late" "let vmax = v(vdd)\[0\]" "set hold_level = \$&vhold" "set sweep_end = \$&vmax" ""
+# Drop the plots before each rerun, because reset takes half a second longer with them.
+lappend deck "* settle the loop in light mode" "destroy all" "alterparam deep=0" "reset" "tran 0.2u $stop 0 0.5u"
+lappend deck {*}[level light vrefl $settle_stop] {*}[held_cells light] ""
+lappend deck "* rerun the deck with the cell under test alone" "destroy all" "alterparam cell_only=1" "reset"
+lappend deck "alter vforce_vvss dc = \$hold_level" "alter rforce_vvss 1e-3"
+set step [fmt $sweep_step]
 foreach {kind setup} {hold {} read {{alter vforce_vvss dc = 0} {alter vwl_test dc = $sweep_end}}} {
     lappend deck "" "* sweep each inverter, $kind" {*}$setup
-    lappend deck "alter rforce_q 1e-3" "dc vforce_q 0 \$sweep_end 0.02" "wrdata ${kind}_a.txt v(qb_test)"
-    lappend deck "alter rforce_q 1e12" "alter rforce_qb 1e-3" "dc vforce_qb 0 \$sweep_end 0.02" "wrdata ${kind}_b.txt v(q_test)"
+    lappend deck "alter rforce_q 1e-3" "dc vforce_q 0 \$sweep_end $step" "wrdata ${kind}_a.txt v(qb_test)"
+    lappend deck "alter rforce_q 1e12" "alter rforce_qb 1e-3" "dc vforce_qb 0 \$sweep_end $step" "wrdata ${kind}_b.txt v(q_test)"
     lappend deck "alter rforce_qb 1e12"
 }
-lappend deck "" "* power the array again, release the cell under test and switch to light mode"
-foreach {source level} {vvdd {$sweep_end} vvddr {$sweep_end} vvddd {$sweep_end} vsleep_src {$sweep_end}
-        vrefl_src {$light_level} vrefd_src {$deep_level} iibias 1n} {
-    lappend deck "alter $source dc = $level"
-}
-lappend deck "alter vwl_test dc = 0" "alter rforce_vvss 1e12" "alter rtie 1e-3"
-lappend deck {*}[level light vrefl]
 lappend deck ".endc" ".end"
 write_deck [file join $out_dir hold.sp] $deck
