@@ -80,48 +80,79 @@ set half = "$&half"
 set common = "$&common"
 set split_mv = "$&split_mv"
 
-* Check that the search range brackets the decision
+* Probe zero, then step away from it towards the decision, doubling the step,
+* until the decision flips. Every probe of this stage must give a clean logic level.
 set failed = 0
-foreach level -0.2 0.2
-  let bl_level = $common + $level/2
-  let blb_level = $common - $level/2
-  alter vbl_src dc = $&bl_level
-  alter vblb_src dc = $&blb_level
-  tran 5p 3.5n
-  meas tran q_end find v(q_test) at=3.4n
-  if $level < 0 and q_end > 0.2*$supply
-    set failed = 1
-  end
-  if $level > 0 and q_end < 0.8*$supply
-    set failed = 1
+set found = 0
+set level = 0
+set step = 0.016
+set low = -1
+set high = 1
+repeat 6
+  if $found = 0
+    let bl_level = $common + $level/2
+    let blb_level = $common - $level/2
+    alter vbl_src dc = $&bl_level
+    alter vblb_src dc = $&blb_level
+    tran 5p 3.5n
+    meas tran q_end find v(q_test) at=3.4n
+    if q_end > 0.2*$supply and q_end < 0.8*$supply
+      set failed = 1
+    end
+    if q_end > $half
+      set high = $level
+    else
+      set low = $level
+    end
+    if $low > -1 and $high < 1
+      set found = 1
+    end
+    if $level = 0
+      if q_end > $half
+        let next = -$step
+      else
+        let next = $step
+      end
+    else
+      let next = 2*$level
+    end
+    set level = "$&next"
   end
 end
+if $found = 0
+  set failed = 1
+end
 
-* Bisect the input offset
-set low = -0.2
-set high = 0.2
-repeat 12
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  let bl_level = $common + $middle/2
-  let blb_level = $common - $middle/2
-  alter vbl_src dc = $&bl_level
-  alter vblb_src dc = $&blb_level
-  tran 5p 3.5n
-  meas tran q_end find v(q_test) at=3.4n
-  if q_end > $half
-    set high = $middle
-  else
-    set low = $middle
+* Bisect the bracket down to 0.25 mV
+repeat 8
+  let width = $high - $low
+  if width > 0.25e-3
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    let bl_level = $common + $middle/2
+    let blb_level = $common - $middle/2
+    alter vbl_src dc = $&bl_level
+    alter vblb_src dc = $&blb_level
+    tran 5p 3.5n
+    meas tran q_end find v(q_test) at=3.4n
+    if q_end > $half
+      set high = $middle
+    else
+      set low = $middle
+    end
   end
 end
 
 * Report
+let width = $high - $low
+if width > 0.25e-3
+  set failed = 1
+end
 if $failed = 0
   let offset_mv = 500*($low + $high)
   let margin_mv = $split_mv - abs(offset_mv)
   print offset_mv margin_mv
 else
-  echo "sense_offset: no clean decision at one of the search points"
+  echo "Error: no clean decision of the amplifier within 256 mV of zero"
 end
 .endc
