@@ -419,7 +419,7 @@ lappend deck $line ""
 # operating point converges directly. Gmin stepping would take three times the iterations, and
 # each iteration pays for the held nodes.
 lappend deck "* starting levels of the operating point"
-lappend deck ".nodeset v(vvss)={deep*vref_deep+(1-deep)*vref_light} v(ibias)={vdd-0.2} v(xfooter.footer_gate)=0"
+lappend deck ".nodeset v(vvss)={deep*vref_deep+(1-deep)*vref_light} v(ibias)={vdd-0.3} v(xfooter.footer_gate)=0"
 lappend deck ".nodeset v(deep)={deep*vdd} v(deep_n)={(1-deep)*vdd} v(pre_n)={vdd}" ""
 lappend deck "* nodes that the figures and the cell check read"
 lappend deck ".save v(vdd) v(vvss) v(vrefl) v(vrefd) i(vvdd) v(q_test) v(qb_test)"
