@@ -59,7 +59,7 @@ cq_test_load q_test 0 5f
 csae_load sae 0 97f
 
 .control
-save v(vdd) v(sae) v(bl) v(blb) v(q) v(q_test)
+save v(vdd) v(sae) v(bl) v(blb) v(q) v(q_test) v(xoffset.set) v(xoffset.reset)
 
 * Read the cell once
 tran 5p 3.5n
@@ -80,72 +80,86 @@ set half = "$&half"
 set common = "$&common"
 set split_mv = "$&split_mv"
 
-* Probe zero, then step away from it towards the decision, doubling the step,
-* until the decision flips. Every probe of this stage must give a clean logic level.
+* Search the input offset. Probe zero, then step away from it towards the decision,
+* doubling the step, until the decision flips, then bisect the bracket down to 0.25 mV.
+* Every probe of the first stage must give a clean decision.
 set failed = 0
 set found = 0
+set done = 0
 set level = 0
 set step = 0.016
 set low = -1
 set high = 1
-repeat 6
-  if $found = 0
+repeat 16
+  if $done = 0
     let bl_level = $common + $level/2
     let blb_level = $common - $level/2
     alter vbl_src dc = $&bl_level
     alter vblb_src dc = $&blb_level
-    tran 5p 3.5n
-    meas tran q_end find v(q_test) at=3.4n
-    if q_end > 0.2*$supply and q_end < 0.8*$supply
-      set failed = 1
+
+    * Stop at 2.5 ns where set or reset of the latch has fired, because the 5 ps steps
+    * after the decision cost a third of the run. Run to 3.5 ns and read Q otherwise.
+    set upper = -1
+    tran 5p 2.5n
+    meas tran set_end find v(xoffset.set) at=2.4n
+    meas tran reset_end find v(xoffset.reset) at=2.4n
+    if set_end > 0.8*$supply and reset_end < 0.2*$supply
+      set upper = 1
     end
-    if q_end > $half
+    if reset_end > 0.8*$supply and set_end < 0.2*$supply
+      set upper = 0
+    end
+    if $upper = -1
+      tran 5p 3.5n
+      meas tran q_end find v(q_test) at=3.4n
+      if q_end > 0.2*$supply and q_end < 0.8*$supply and $found = 0
+        set failed = 1
+      end
+      set upper = 0
+      if q_end > $half
+        set upper = 1
+      end
+    end
+    if $upper = 1
       set high = $level
     else
       set low = $level
     end
-    if $low > -1 and $high < 1
-      set found = 1
-    end
-    if $level = 0
-      if q_end > $half
-        let next = -$step
-      else
-        let next = $step
-      end
-    else
-      let next = 2*$level
-    end
-    set level = "$&next"
-  end
-end
-if $found = 0
-  set failed = 1
-end
 
-* Bisect the bracket down to 0.25 mV
-repeat 8
-  let width = $high - $low
-  if width > 0.25e-3
-    let middle = ($low + $high)/2
-    set middle = "$&middle"
-    let bl_level = $common + $middle/2
-    let blb_level = $common - $middle/2
-    alter vbl_src dc = $&bl_level
-    alter vblb_src dc = $&blb_level
-    tran 5p 3.5n
-    meas tran q_end find v(q_test) at=3.4n
-    if q_end > $half
-      set high = $middle
-    else
-      set low = $middle
+    * Step out, or bisect once the decision has flipped
+    if $found = 0
+      if $low > -1 and $high < 1
+        set found = 1
+      else
+        if $level = 0
+          let next = $step
+          if $upper = 1
+            let next = -$step
+          end
+        else
+          let next = 2*$level
+        end
+        if abs(next) > 0.256
+          set failed = 1
+          set done = 1
+        end
+        set level = "$&next"
+      end
+    end
+    if $found = 1
+      let width = $high - $low
+      if width > 0.25e-3
+        let middle = ($low + $high)/2
+        set level = "$&middle"
+      else
+        set done = 1
+      end
     end
   end
 end
 
 * Report
-let width = $high - $low
-if width > 0.25e-3
+if $done = 0
   set failed = 1
 end
 if $failed = 0
