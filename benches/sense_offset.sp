@@ -167,6 +167,6 @@ if $failed = 0
   let margin_mv = $split_mv - abs(offset_mv)
   print offset_mv margin_mv
 else
-  echo "Error: no clean decision of the amplifier within 256 mV of zero"
+  echo "Error: the offset search ended without a clean decision on both sides"
 end
 .endc
