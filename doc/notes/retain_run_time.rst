@@ -89,3 +89,86 @@ The budget is not met. With the kept changes the retention runs took these times
      - 10 min 14 s and 10 min 46 s
 
 Ten runs therefore come to about 95 to 100 core-minutes against the 60 to 70 budgeted. The 80 clock edges that the rows need (32 writes, 32 reads, three edges of each entry and five of each exit) cost about 6.4 s each, and only a looser step control brought that down, by about 10%, at the price of runs that stop at ss. The retention runs stay within the sign-off command's limit of 30 minutes per run (``minutes = 30`` in signoff/hushbank.toml), and the miss is listed in signoff/pending with the measured run times.
+
+Profile of the 80-edge deck
+---------------------------
+
+A plain ngspice run of the retain_deep deck at tt, with ``rusage`` at each phase boundary, gave the split below. Two other runs shared the machine, so the times are about 1.4 times those of a quiet machine, and the iteration counts are the better measure. The deck holds 3,388 kit devices: 1,536 in the bitcells, 442 in the sequencer, 414 in the 23 input latches, 400 in the sense amplifiers, 112 in the columns, 75 in the regulator, 19 in the footer and clamp, 250 in the decoder and read timing, and 124 in the bench's own drivers and loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Accepted points
+     - Rejected
+     - Newton iterations
+     - Time (s)
+   * - reading the deck and the kit's models
+     -
+     -
+     -
+     - 9
+   * - operating point (direct Newton, then gmin stepping)
+     -
+     -
+     - 329
+     - 50
+   * - reset, 16 writes and entry (19 cycles)
+     - 1,261
+     - 214
+     - 6,829
+     - 167
+   * - first hold
+     - 220
+     -
+     - 494
+     - 13
+   * - exit and 16 reads (21 cycles)
+     - 1,482
+     - 434
+     - 9,331
+     - 220
+   * - 16 writes and entry
+     - 1,031
+     - 218
+     - 6,131
+     - 142
+   * - second hold
+     - 224
+     -
+     - 485
+     - 10
+   * - exit and 16 reads
+     - 1,424
+     - 416
+     - 9,006
+     - 212
+
+Device evaluation is 92% of the transient time. Each clock edge holds its steps at 40 to 90 ps for about 1.5 ns after the edge, which is truncation error control on the switching nodes, and then doubles the step up to the next edge. A read cycle takes 73 points and 6.3 iterations a point, a write cycle 65 points and 4.6 iterations. An iteration of the operating point costs about 150 ms against 22 ms in the transient, and the direct Newton solve never converges (also not with ``itl1=400``), so its first 100 iterations are wasted.
+
+Further attempts
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Measured
+     - Kept
+   * - ``.option noopiter`` in every macro deck, so that the operating point goes straight to gmin stepping
+     - 228 instead of 329 operating-point iterations at tt, the same transient to the iteration, errors 0 and the same VVSS peaks; access at tt 99 s (from 101 s), figures unchanged
+     - yes
+   * - ``gminfactor=100`` on top of ``noopiter``
+     - 222 iterations instead of 228
+     - no
+   * - Operating point by a 20 us transient (``optran 0 0 0 200n 20u 0``)
+     - stopped with "Transient op failed, timestep too small"
+     - no
+   * - Leakage bench with the cells set by ``.ic`` instead of 16 writes, five entry edges instead of seven, and no exit after the light window
+     - 186 s at tt and 185 s at ff (from 433 s at tt, same machine load), 1,191 fewer points for the writes. The rows stay met, but the VDD current in the active state moved from 4.548 to 4.589 nA at tt and the VDDD current from 891 to 913 nA at ff, with the address and data pins held as the last write leaves them
+     - no, until the cause of the shift is known (the sequencer's clocked state is the first suspect)
+
+Status
+------
+
+The profile leaves no single large cost. The 80 clock edges take 88% of the run, at about 33 points and 170 Newton iterations an edge, and the tolerances that would lengthen the steps (``trtol``, ``chgtol``, ``method=trap``) either stop the run at ss or save under 10%. ``noopiter`` saves about 15 s a run at tt. The retention runs therefore still take about 9 to 10 minutes of one core alone at tt, against the 5 minutes aimed at.
