@@ -45,6 +45,7 @@ generated:
 
 retain:
 	$(MAKE) sim BENCH=retain_deep CORNER=tt
+	$(MAKE) sim BENCH=retain_deep_inverse CORNER=tt
 
 sim:
 	$(TCLSH) scripts/run_bench.tcl --check $(BENCH) $(CORNER)
