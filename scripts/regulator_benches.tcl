@@ -11,6 +11,7 @@ set clamp_level 0.65
 set cell_tilt 0.05
 set hold_time 1e-6
 set least_split 0.9
+set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fmt {value} {
     return [format %.6g $value]
@@ -104,43 +105,144 @@ proc load {suffix {bank 0}} {
     return $lines
 }
 
-# Every bank of one copy on its VVSS
-proc loads {suffix count} {
+# Sizes of a leaf cell's kit devices, read from its schematic by instance name
+proc device_sizes {cell} {
+    global root
+    set channel [open [file join $root xschem $cell.sch] r]
+    set text [read $channel]
+    close $channel
+    set sizes {}
+    foreach {whole symbol attributes} [regexp -all -inline {C \{sg13g2_pr/(\w+)\.sym\} \S+ \S+ \S+ \S+ \{([^\}]*)\}} $text] {
+        set values [dict create model $symbol]
+        foreach key {name w l ng ad as pd ps} {
+            if {![regexp "(?:^|\\s)$key=(\\S+)" $attributes -> value]} {
+                error "$cell.sch: a $symbol lacks $key"
+            }
+            dict set values $key $value
+        }
+        dict set sizes [dict get $values name] $values
+    }
+    return $sizes
+}
+
+# Kit devices of a leaf cell with m= copies, terminals given by the cell's port names
+proc lumped_devices {cell prefix suffix terminals ports copies} {
+    set sizes [device_sizes $cell]
+    if {[lsort [dict keys $sizes]] ne [lsort [dict keys $terminals]]} {
+        error "$cell.sch holds [lsort [dict keys $sizes]], expected [lsort [dict keys $terminals]]"
+    }
     set lines {}
-    for {set bank 0} {$bank < $count} {incr bank} {
-        lappend lines {*}[load $suffix $bank]
+    dict for {device pins} $terminals {
+        set size [dict get $sizes $device]
+        set nets {}
+        foreach pin $pins {
+            lappend nets [dict get $ports $pin]
+        }
+        set line "x${prefix}_[string tolower $device]$suffix [join $nets] [dict get $size model]"
+        foreach key {w l ng} {
+            append line " $key=[dict get $size $key]"
+        }
+        append line " m=$copies"
+        foreach key {ad as pd ps} {
+            append line " $key=[dict get $size $key]"
+        }
+        lappend lines $line
     }
     return $lines
 }
 
-# High and low node of every cell, in the order of the checkerboard
+# Wire capacitance of one bank's VVSS and of one of its bitlines, read from the array netlist
+proc array_wiring {} {
+    global root
+    set channel [open [file join $root spice hb_array.spice] r]
+    set text [read $channel]
+    close $channel
+    set vvss 0.0
+    foreach {whole value} [regexp -all -inline -line {^cvs\d+ \S+ VSUB ([0-9.]+)f$} $text] {
+        set vvss [expr {$vvss + $value}]
+    }
+    if {![regexp -line {^cbl0 \S+ VSUB ([0-9.]+)f$} $text -> bitline] || $vvss == 0} {
+        error "spice/hb_array.spice gives no VVSS rail or bitline capacitance"
+    }
+    return [list $vvss $bitline]
+}
+
+# Terminals (drain gate source bulk) of the bitcell's and the column's devices
+set cell_terminals {
+    MPU1 {Q QB VDD VDD} MPD1 {Q QB VVSS VSUB} MPU2 {QB Q VDD VDD} MPD2 {QB Q VVSS VSUB}
+    MPG1 {BL WL Q VSUB} MPG2 {BLB WL QB VSUB}
+}
+set column_terminals {
+    MPRE1 {BL PRE_N VDD VDD} MPRE2 {BLB PRE_N VDD VDD} MEQ {BLB PRE_N BL VDD}
+    MWD1 {BL WE write_bl VSUB} MWD2 {write_bl DN VVSS VSUB} MWD3 {BLB WE write_blb VSUB}
+    MWD4 {write_blb D VVSS VSUB}
+}
+
+# Banks beside the first as one lumped load: a cell per stored state and one column, each
+# device with m= for its copies, on one bitline pair that stands for all of their bitlines
+# Every bitline of the checkerboard reaches as many cells storing 1 as storing 0, so the
+# lumped pair sees the same share of high and low pass-gate sources as each real bitline.
+proc lumped_load {suffix banks} {
+    global rows columns cell_terminals column_terminals
+    lassign [array_wiring] vvss_ff bitline_ff
+    set lines {}
+    set common [dict create WL 0 VDD vdd$suffix VVSS vvss$suffix VSUB 0 \
+        BL bl_lumped$suffix BLB blb_lumped$suffix]
+    set cells [expr {$banks * $rows * $columns / 2}]
+    foreach bit {1 0} {
+        set ports [dict merge $common [dict create Q q_lumped$bit$suffix QB qb_lumped$bit$suffix]]
+        lappend lines {*}[lumped_devices hb_bitcell lumped_cell$bit $suffix $cell_terminals $ports $cells]
+    }
+    set ports [dict merge $common [dict create PRE_N pre_n$suffix WE 0 D 0 DN 0 \
+        write_bl write_bl_lumped$suffix write_blb write_blb_lumped$suffix]]
+    lappend lines {*}[lumped_devices hb_column lumped_column $suffix $column_terminals $ports [expr {$banks * $columns}]]
+    set lines [lsort $lines]
+    lappend lines "cbl_lumped$suffix bl_lumped$suffix 0 [fmt [expr {$banks * $columns * $bitline_ff}]]f"
+    lappend lines "cblb_lumped$suffix blb_lumped$suffix 0 [fmt [expr {$banks * $columns * $bitline_ff}]]f"
+    lappend lines "cvvss_lumped$suffix vvss$suffix 0 [fmt [expr {$banks * ($vvss_ff + 20)}]]f"
+    return $lines
+}
+
+# The first bank in full and, with more banks, the others lumped beside it on its VVSS
+proc loads {suffix count} {
+    set lines [load $suffix]
+    if {$count > 1} {
+        lappend lines "* [expr {$count - 1}] more banks lumped" {*}[lumped_load $suffix [expr {$count - 1}]]
+    }
+    return $lines
+}
+
+# High and low node of every cell of the first bank, in the order of the checkerboard,
+# and with more banks a last row with the lumped cell of each stored state
 proc cell_nodes {suffix count} {
     global rows columns
     set cells {}
-    for {set bank 0} {$bank < $count} {incr bank} {
-        set name [bank_name $suffix $bank]
-        for {set r 0} {$r < $rows} {incr r} {
-            set row {}
-            for {set c 0} {$c < $columns} {incr c} {
-                set nodes [list xarray$name.q_${r}_$c xarray$name.qb_${r}_$c]
-                if {![bit $r $c]} {
-                    set nodes [lreverse $nodes]
-                }
-                lappend row $nodes
+    for {set r 0} {$r < $rows} {incr r} {
+        set row {}
+        for {set c 0} {$c < $columns} {incr c} {
+            set nodes [list xarray$suffix.q_${r}_$c xarray$suffix.qb_${r}_$c]
+            if {![bit $r $c]} {
+                set nodes [lreverse $nodes]
             }
-            lappend cells $row
+            lappend row $nodes
         }
+        lappend cells $row
+    }
+    if {$count > 1} {
+        lappend cells [list [list q_lumped1$suffix qb_lumped1$suffix] [list qb_lumped0$suffix q_lumped0$suffix]]
     }
     return $cells
 }
 
-# Cell states, one line per row, the low node left free where low is empty
+# Cell states, one line per row, a node left free where its level is empty
 proc cells {suffix command high low {count 1}} {
     set lines {}
     foreach row [cell_nodes $suffix $count] {
         set words {}
         foreach nodes $row {
-            lappend words "v([lindex $nodes 0])=$high"
+            if {$high ne ""} {
+                lappend words "v([lindex $nodes 0])=$high"
+            }
             if {$low ne ""} {
                 lappend words "v([lindex $nodes 1])=$low"
             }
@@ -150,50 +252,54 @@ proc cells {suffix command high low {count 1}} {
     return $lines
 }
 
-# Bitlines of every bank at one level, one line per bank
+# Bitlines of the first bank and of the lumped banks at one level
 proc bitlines {command suffix count level} {
     global columns
-    set lines {}
-    for {set bank 0} {$bank < $count} {incr bank} {
-        set name [bank_name $suffix $bank]
-        set line $command
-        for {set c 0} {$c < $columns} {incr c} {
-            append line " v(bl$c$name)=$level v(blb$c$name)=$level"
-        }
-        lappend lines $line
+    set line $command
+    for {set c 0} {$c < $columns} {incr c} {
+        append line " v(bl$c$suffix)=$level v(blb$c$suffix)=$level"
+    }
+    set lines [list $line]
+    if {$count > 1} {
+        lappend lines "$command v(bl_lumped$suffix)=$level v(blb_lumped$suffix)=$level"
     }
     return $lines
 }
 
 # Least split of every cell towards its stored data, refused below a share of the headroom
-# One compose takes fewer than 1000 values, so each bank gets its own vectors, named apart so
-# that a compose that fails cannot leave another bank's vector in its place.
-proc cell_check {mode count} {
+# One compose takes fewer than 1000 values, so the first bank and the lumped cells get their
+# own vectors, named apart so that a compose that fails cannot leave another's in its place.
+# Where index is given, each node is read at that point of a transient.
+proc cell_check {tag suffix count where {index ""}} {
     global rows least_split
+    set at [expr {$index eq "" ? "" : "\[$index\]"}]
     set lines [list "* judge every cell against its stored data"]
-    set cells [cell_nodes "" $count]
+    set cells [cell_nodes $suffix $count]
+    set groups [list 0 [lrange $cells 0 [expr {$rows - 1}]]]
+    if {$count > 1} {
+        lappend groups lumped [lrange $cells $rows end]
+    }
     set minima {}
-    for {set bank 0} {$bank < $count} {incr bank} {
-        set first [expr {$bank * $rows}]
-        foreach {side index} {high 0 low 1} {
-            set command "compose ${side}_${mode}_$bank values"
-            foreach row [lrange $cells $first [expr {$first + $rows - 1}]] {
+    foreach {group group_rows} $groups {
+        foreach {side position} {high 0 low 1} {
+            set command "compose ${side}_${tag}_$group values"
+            foreach row $group_rows {
                 set words {}
                 foreach nodes $row {
-                    lappend words "v([lindex $nodes $index])"
+                    lappend words "v([lindex $nodes $position])$at"
                 }
                 lappend lines "$command [join $words]"
                 set command "+"
             }
         }
-        lappend lines "let split_${mode}_$bank = vecmin(high_${mode}_$bank - low_${mode}_$bank)"
-        lappend minima split_${mode}_$bank
+        lappend lines "let split_${tag}_$group = vecmin(high_${tag}_$group - low_${tag}_$group)"
+        lappend minima split_${tag}_$group
     }
-    lappend lines "compose splits_$mode values [join $minima]"
-    lappend lines "let least_split_${mode}_mv = 1000*vecmin(splits_$mode)"
-    lappend lines "print least_split_${mode}_mv"
-    lappend lines "if least_split_${mode}_mv lt [fmt [expr {1000 * $least_split}]]*(v(vdd) - v(vvss))"
-    lappend lines "  echo \"Error: a cell is off its stored data at the $mode-mode operating point\""
+    lappend lines "compose splits_$tag values [join $minima]"
+    lappend lines "let least_split_${tag}_mv = 1000*vecmin(splits_$tag)"
+    lappend lines "print least_split_${tag}_mv"
+    lappend lines "if least_split_${tag}_mv lt [fmt [expr {1000 * $least_split}]]*(v(vdd$suffix)$at - v(vvss$suffix)$at)"
+    lappend lines "  echo \"Error: a cell is off its stored data $where\""
     lappend lines "end"
     return $lines
 }
@@ -287,7 +393,7 @@ proc stability_deck {title count} {
         lappend deck "if array_${mode}_na gt [expr {1000 * $count}]"
         lappend deck "  echo \"Error: the array draws crowbar current at the $mode-mode operating point\""
         lappend deck "end"
-        lappend deck {*}[cell_check $mode $count]
+        lappend deck {*}[cell_check $mode "" $count "at the $mode-mode operating point"]
         lappend deck "" "* measure the $mode-mode loop" "setplot ac$plot"
         lappend deck "let loop_$mode = -v(vvss)/v(vsense)"
         lappend deck "let loop_${mode}_db = db(loop_$mode)"

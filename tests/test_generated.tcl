@@ -69,7 +69,8 @@ if {$code != 0} {
     }
 }
 
-# Check that every bank has its own instances and bitlines, and that no instance carries m=
+# Check that every full bank has its own instances and bitlines, and that no instance of a
+# project subcircuit carries m=
 proc bank_layout {name path arrays} {
     if {![file exists $path]} {
         miss $name "$path is missing"
@@ -82,7 +83,7 @@ proc bank_layout {name path arrays} {
         if {![regexp {^(x\S+)\s} $line -> instance]} {
             continue
         }
-        if {[regexp {\sm\s*=} $line]} {
+        if {[regexp {\sm\s*=} $line] && ![regexp {\ssg13_(lv|hv)_(nmos|pmos)\s} $line]} {
             lappend problems "$instance carries m="
         }
         if {[dict exists $instances $instance]} {
@@ -112,9 +113,56 @@ proc bank_layout {name path arrays} {
     }
 }
 
-bank_layout banks_stability [file join $root benches stability_banks.sp] 4
-bank_layout banks_startup [file join $root benches startup_banks.sp] 8
+bank_layout banks_stability [file join $root benches stability_banks.sp] 1
+bank_layout banks_startup [file join $root benches startup_banks.sp] 2
 bank_layout banks_single [file join $root benches stability.sp] 1
+
+# Check the lumped banks of one copy against three banks of 16 x 16: copies of each device,
+# the devices of a cell per stored state and of one column, and the wire capacitance
+proc lumped_layout {name path suffix} {
+    if {![file exists $path]} {
+        miss $name "$path is missing"
+        return
+    }
+    set devices {}
+    set capacitors {}
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp "^x(lumped_\\w+)$suffix\\s.*\\sm=(\\d+)\\s" $line -> device copies]} {
+            dict set devices $device $copies
+        } elseif {[regexp "^(c\\w+_lumped)$suffix\\s\\S+\\s0\\s(\\S+)f$" $line -> capacitor value]} {
+            dict set capacitors $capacitor $value
+        }
+    }
+    set expected [dict create]
+    foreach bit {0 1} {
+        foreach device {mpu1 mpu2 mpd1 mpd2 mpg1 mpg2} {
+            dict set expected lumped_cell${bit}_$device 384
+        }
+    }
+    foreach device {mpre1 mpre2 meq mwd1 mwd2 mwd3 mwd4} {
+        dict set expected lumped_column_$device 48
+    }
+    set problems {}
+    if {[lsort -stride 2 $devices] ne [lsort -stride 2 $expected]} {
+        lappend problems "lumped devices [lsort -stride 2 $devices], expected [lsort -stride 2 $expected]"
+    }
+    foreach {capacitor value} {cbl_lumped 245.76 cblb_lumped 245.76 cvvss_lumped 397.92} {
+        if {![dict exists $capacitors $capacitor]} {
+            lappend problems "no $capacitor"
+        } elseif {abs([dict get $capacitors $capacitor] - $value) > 0.01} {
+            lappend problems "$capacitor [dict get $capacitors $capacitor] fF, expected $value fF"
+        }
+    }
+    if {[llength $problems] > 0} {
+        miss $name [join $problems "; "]
+    } else {
+        pass $name
+    }
+}
+
+lumped_layout lumped_stability [file join $root benches stability_banks.sp] ""
+lumped_layout lumped_startup_a [file join $root benches startup_banks.sp] _a
+lumped_layout lumped_startup_b [file join $root benches startup_banks.sp] _b
 
 # Read the deep-mode cell check of the four-bank loop-gain deck and the nodes that it reads
 set check {}
@@ -179,8 +227,8 @@ proc expect_split {name moved expected refused} {
     }
 }
 
-if {[llength $highs] != 1024 || [llength $lows] != 1024} {
-    miss cell_check_nodes "the four-bank check reads [llength $highs] high and [llength $lows] low nodes, expected 1024 each"
+if {[llength $highs] != 258 || [llength $lows] != 258} {
+    miss cell_check_nodes "the four-bank check reads [llength $highs] high and [llength $lows] low nodes, expected 258 each"
 } else {
     pass cell_check_nodes
     set first_high [lindex $highs 0]
@@ -193,8 +241,10 @@ if {[llength $highs] != 1024 || [llength $lows] != 1024} {
     expect_split cell_check_low_near [dict create $last_low 0.45] 750 0
     expect_split cell_check_low_far [dict create $last_low 0.5] 700 1
 
-    # Check a flipped cell in the first bank and a metastable cell in the last
+    # Check a flipped cell in the first bank, a flipped lumped cell storing 1 and a metastable
+    # lumped cell storing 0
     expect_split cell_check_flipped_first [dict create $first_high 0.4 $first_low 1.2] -800 1
+    expect_split cell_check_flipped_lumped [dict create [lindex $highs 256] 0.4 [lindex $lows 256] 1.2] -800 1
     expect_split cell_check_metastable_last [dict create $last_high 0.8 $last_low 0.8] 0 1
 
     # Check that the least of two weak cells is taken in either order
