@@ -5,6 +5,7 @@ set rows 16
 set columns 16
 set banks 4
 set ramp 2e-6
+set ramp_steps 20
 set stop 250e-6
 set level_window 20e-6
 set clamp_level 0.65
@@ -49,34 +50,31 @@ proc reference {suffix ramped} {
     return $lines
 }
 
-# Supplies of one copy, either steady or ramped from 0 V, and its logic pins, through kit
-# cells or, where kit cells stall the start-up transient, through 10 kohm
-proc supplies {suffix ramped {drivers cells}} {
-    global ramp
+# Supplies of one copy, either steady or ramped from 0 V, and its logic pins through kit cells
+proc supplies {suffix ramped} {
+    global ramp ramp_steps
     set lines {}
-    set pins {deep_src {deep*vdd} sleep_src {vdd}}
-    if {$drivers ne "cells"} {
-        lappend pins deep_n_src {(1-deep)*vdd}
-    }
-    foreach {name level} [concat {vdd {vdd} vddr {vdd} vddd {vdd}} $pins] {
-        if {$ramped} {
-            set value "pwl(0 0 [fmt $ramp] {$level})"
-        } else {
+    foreach {name level} {vdd {vdd} vddr {vdd} vddd {vdd} deep_src {deep*vdd} sleep_src {vdd}} {
+        if {!$ramped} {
             set value "{$level}"
+        } elseif {$name eq "vdd"} {
+            # Break the array's supply ramp into straight steps, each a breakpoint, so that the time
+            # step stays short while every cell of the copy regenerates at once. One step of 0.5 us
+            # there stopped the run at ss with best-case passives.
+            set points {0 0}
+            for {set step 1} {$step <= $ramp_steps} {incr step} {
+                lappend points [fmt [expr {$ramp * $step / $ramp_steps}]] "{[fmt [expr {double($step) / $ramp_steps}]]*$level}"
+            }
+            set value "pwl([join $points])"
+        } else {
+            set value "pwl(0 0 [fmt $ramp] {$level})"
         }
         lappend lines "v$name$suffix $name$suffix 0 $value"
     }
-    if {$drivers eq "cells"} {
-        lappend lines "xdeep$suffix deep$suffix deep_src$suffix vddd$suffix 0 sg13g2_buf_1"
-        lappend lines "xdeep_n$suffix deep_n$suffix deep$suffix vddd$suffix 0 sg13g2_inv_1"
-        lappend lines "xsleep$suffix sleep$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
-        lappend lines "xpre$suffix pre_n$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
-    } else {
-        lappend lines "rdeep$suffix deep_src$suffix deep$suffix 10k"
-        lappend lines "rdeep_n$suffix deep_n_src$suffix deep_n$suffix 10k"
-        lappend lines "rsleep$suffix sleep_src$suffix sleep$suffix 10k"
-        lappend lines "rpre$suffix sleep_src$suffix pre_n$suffix 10k"
-    }
+    lappend lines "xdeep$suffix deep$suffix deep_src$suffix vddd$suffix 0 sg13g2_buf_1"
+    lappend lines "xdeep_n$suffix deep_n$suffix deep$suffix vddd$suffix 0 sg13g2_inv_1"
+    lappend lines "xsleep$suffix sleep$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
+    lappend lines "xpre$suffix pre_n$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
     return $lines
 }
 
@@ -416,9 +414,10 @@ proc stability_deck {title count} {
 proc startup_deck {title count} {
     global cell_tilt clamp_level stop level_window
     set deck [header $title]
-    lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1" ".options noinit" ""
+    lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1"
+    lappend deck ".options noinit" ""
     foreach {suffix ramped what} {_a 1 "powered up from 0 V" _b 0 "started from the clamp level"} {
-        lappend deck "* copy $what" {*}[supplies $suffix $ramped resistors] {*}[reference $suffix $ramped]
+        lappend deck "* copy $what" {*}[supplies $suffix $ramped] {*}[reference $suffix $ramped]
         lappend deck "xregulator$suffix vvss$suffix vvss$suffix vrefl$suffix vrefd$suffix deep$suffix deep_n$suffix ibias$suffix vddr$suffix 0 hb_regulator"
         lappend deck "xfooter$suffix vvss$suffix sleep$suffix vdd$suffix 0 hb_footer"
         lappend deck {*}[loads $suffix $count] ""
@@ -428,26 +427,45 @@ proc startup_deck {title count} {
     lappend deck {*}[cells _a .ic [fmt $cell_tilt] 0 $count] ""
     lappend deck "* hold copy b at the clamp level with the sink gate at 0 V"
     lappend deck ".ic v(vvss_b)=[fmt $clamp_level] v(xregulator_b.sink_gate)=0"
-    lappend deck {*}[cells _b .nodeset 1.1 [fmt $clamp_level] $count] ""
-    lappend deck "* nodes that the figures read"
+    # Hold the high node of each cell of copy b in the initial operating point rather than
+    # set it, because the gmin stepping that this operating point needs drops node sets and
+    # leaves the matched cells metastable, and their later fall stalls the time step.
+    lappend deck "* stored data of copy b, high nodes held and low nodes set"
+    lappend deck {*}[cells _b .ic {{vdd}} "" $count]
+    lappend deck {*}[cells _b .nodeset "" [fmt $clamp_level] $count]
+    # Set the pins that the kit cells drive, because Newton started from 0 V there fails and
+    # the gmin stepping that follows takes four times as long.
+    lappend deck ".nodeset v(deep_b)={deep*vdd} v(deep_n_b)={(1-deep)*vdd} v(sleep_b)={vdd} v(pre_n_b)={vdd}" ""
+    lappend deck "* nodes that the figures and the cell check read"
     set saves {}
     foreach copy {a b} {
-        lappend saves v(vvss_$copy) v(vrefl_$copy) v(vrefd_$copy) i(vvdd_$copy)
+        lappend saves v(vdd_$copy) v(vvss_$copy) v(vrefl_$copy) v(vrefd_$copy)
     }
-    lappend deck ".save [join $saves]" ""
+    lappend deck ".save [join $saves]"
+    foreach copy {a b} {
+        foreach row [cell_nodes _$copy $count] {
+            set words {}
+            foreach nodes $row {
+                lappend words "v([lindex $nodes 0])" "v([lindex $nodes 1])"
+            }
+            lappend deck ".save [join $words]"
+        }
+    }
+    lappend deck ""
     set from [fmt [expr {$stop - $level_window}]]
     set to [fmt $stop]
     lappend deck ".control"
     foreach {mode value reference} {deep 1 vrefd light 0 vrefl} {
-        lappend deck "* start in $mode mode" "alterparam deep=$value" "reset"
+        # The deck's own parameters start it in deep mode, so only light mode reloads it.
+        lappend deck "* start in $mode mode"
+        if {$mode ne "deep"} {
+            lappend deck "alterparam deep=$value" "reset"
+        }
         lappend deck "tran 0.1u $to 0 0.5u"
-        lappend deck "* refuse a run that left cells metastable"
+        lappend deck "* refuse a run whose cells left their data, at its last point"
+        lappend deck "let last = length(time) - 1"
         foreach copy {a b} {
-            lappend deck "meas tran supply_${mode}_$copy avg i(vvdd_$copy) from=$from to=$to"
-            lappend deck "let array_${mode}_${copy}_na = -1e9*supply_${mode}_$copy" "print array_${mode}_${copy}_na"
-            lappend deck "if array_${mode}_${copy}_na gt [expr {1000 * $count}]"
-            lappend deck "  echo \"Error: the array of copy $copy draws crowbar current in $mode mode\""
-            lappend deck "end"
+            lappend deck {*}[cell_check ${mode}_$copy _$copy $count "in copy $copy at the end of the $mode-mode start-up" last]
         }
         lappend deck "* judge each copy against its own reference, the worse of the two at each time"
         lappend deck "let error_${mode}_a = v(vvss_a) - v(${reference}_a)"

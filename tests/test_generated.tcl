@@ -260,6 +260,84 @@ if {[llength $highs] != 258 || [llength $lows] != 258} {
     }
 }
 
+# Read the check of copy a at the end of the deep-mode start-up of four banks
+set final_check {}
+set final_highs {}
+set final_lows {}
+set deck [file join $root benches startup_banks.sp]
+if {[file exists $deck]} {
+    set lines [split [read_text $deck] "\n"]
+    set start [lsearch -exact $lines "let last = length(time) - 1"]
+    if {$start >= 0} {
+        set final_check [lrange $lines $start [lsearch -exact -start $start $lines "end"]]
+    }
+    set side ""
+    foreach line $final_check {
+        regexp {^compose (high|low)_} $line -> side
+        if {[regexp {^(compose|\+) } $line]} {
+            foreach {whole node} [regexp -all -inline {v\(([^)]+)\)} $line] {
+                lappend final_${side}s $node
+            }
+        }
+    }
+}
+
+# Run the start-up check on nodes driven by ramps: high nodes rise from 0 V to VDD and low
+# nodes to VVSS by 1 us, unless a case gives a node its own pwl, and return ngspice's result
+proc final_check {name moved} {
+    global final_check final_highs final_lows scratch
+    set lines [list "* start-up cell check case $name" "vsupply vdd_a 0 1.2" "vground vvss_a 0 0.4"]
+    set index 0
+    foreach node [concat $final_highs $final_lows] level [concat [lrepeat [llength $final_highs] 1.2] [lrepeat [llength $final_lows] 0.4]] {
+        set value "pwl(0 0 1u $level 2u $level)"
+        if {[dict exists $moved $node]} {
+            set value "pwl([dict get $moved $node])"
+        }
+        lappend lines "vcell[incr index] $node 0 $value"
+    }
+    lappend lines ".control" "tran 0.1u 2u" {*}$final_check ".endc" ".end"
+    set path [file join $scratch $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return [run_command ngspice -b $path]
+}
+
+# Check the least split at the last point and the verdict against a known answer
+proc expect_final {name moved expected refused} {
+    lassign [final_check $name $moved] code output
+    set value [figure $output least_split_deep_a_mv]
+    set error [regexp {Error: a cell is off its stored data in copy a} $output]
+    if {$code != 0} {
+        miss $name "ngspice exit code $code: [string trim $output]"
+    } elseif {![string is double -strict $value]} {
+        miss $name "no least_split_deep_a_mv printed: [string trim $output]"
+    } elseif {abs($value - $expected) > 0.5} {
+        miss $name "least_split_deep_a_mv = $value, expected $expected"
+    } elseif {$error != $refused} {
+        miss $name [expr {$refused ? "the cell was not refused" : "a cell at its data was refused"}]
+    } else {
+        pass $name
+    }
+}
+
+if {[llength $final_highs] != 258 || [llength $final_lows] != 258} {
+    miss final_check_nodes "the start-up check of copy a reads [llength $final_highs] high and [llength $final_lows] low nodes, expected 258 each"
+} else {
+    pass final_check_nodes
+
+    # Check cells that ramp to their data, so that the split early in the run is not judged
+    expect_final final_check_held {} 800 0
+
+    # Check a cell of the first bank that flips only after the ramp, and a lumped cell that
+    # is metastable at 1 us and resolves by the end
+    set first [dict create [lindex $final_highs 0] "0 0 1u 1.2 1.5u 1.2 2u 0.4" \
+        [lindex $final_lows 0] "0 0 1u 0.4 1.5u 0.4 2u 1.2"]
+    expect_final final_check_flipped_late $first -800 1
+    set lumped [dict create [lindex $final_highs end] "0 0 1u 0.8 2u 1.2" [lindex $final_lows end] "0 0 1u 0.8 2u 0.4"]
+    expect_final final_check_resolved_late $lumped 800 0
+}
+
 # Check that a missing output folder is refused
 lassign [run_script gen_benches.tcl [file join $scratch no_such_folder]] code output
 if {$code == 0} {
