@@ -78,28 +78,22 @@ proc supplies {suffix ramped} {
     return $lines
 }
 
-# Suffix of a bank's instances and bitlines, where the first bank keeps the plain names
-proc bank_name {suffix bank} {
-    return [expr {$bank == 0 ? $suffix : "${suffix}_b$bank"}]
-}
-
 # Array and columns of one bank in retention: wordlines low, precharge off, write drivers off
-proc load {suffix {bank 0}} {
+proc load {suffix} {
     global rows columns
-    set name [bank_name $suffix $bank]
     set wordlines [lrepeat $rows 0]
     set bitlines {}
     set complements {}
     for {set c 0} {$c < $columns} {incr c} {
-        lappend bitlines bl$c$name
-        lappend complements blb$c$name
+        lappend bitlines bl$c$suffix
+        lappend complements blb$c$suffix
     }
-    set lines [list "xarray$name [join $wordlines]" "+ [join $bitlines]" "+ [join $complements]" \
+    set lines [list "xarray$suffix [join $wordlines]" "+ [join $bitlines]" "+ [join $complements]" \
         "+ vdd$suffix vvss$suffix 0 hb_array"]
     for {set c 0} {$c < $columns} {incr c} {
-        lappend lines "xcol$c$name bl$c$name blb$c$name pre_n$suffix 0 0 0 vdd$suffix vvss$suffix 0 hb_column"
+        lappend lines "xcol$c$suffix bl$c$suffix blb$c$suffix pre_n$suffix 0 0 0 vdd$suffix vvss$suffix 0 hb_column"
     }
-    lappend lines "cvvss$name vvss$suffix 0 20f"
+    lappend lines "cvvss$suffix vvss$suffix 0 20f"
     return $lines
 }
 
@@ -414,8 +408,7 @@ proc stability_deck {title count} {
 proc startup_deck {title count} {
     global cell_tilt clamp_level stop level_window
     set deck [header $title]
-    lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1"
-    lappend deck ".options noinit" ""
+    lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1" ".options noinit" ""
     foreach {suffix ramped what} {_a 1 "powered up from 0 V" _b 0 "started from the clamp level"} {
         lappend deck "* copy $what" {*}[supplies $suffix $ramped] {*}[reference $suffix $ramped]
         lappend deck "xregulator$suffix vvss$suffix vvss$suffix vrefl$suffix vrefd$suffix deep$suffix deep_n$suffix ibias$suffix vddr$suffix 0 hb_regulator"
@@ -427,9 +420,9 @@ proc startup_deck {title count} {
     lappend deck {*}[cells _a .ic [fmt $cell_tilt] 0 $count] ""
     lappend deck "* hold copy b at the clamp level with the sink gate at 0 V"
     lappend deck ".ic v(vvss_b)=[fmt $clamp_level] v(xregulator_b.sink_gate)=0"
-    # Hold the high node of each cell of copy b in the initial operating point rather than
-    # set it, because the gmin stepping that this operating point needs drops node sets and
-    # leaves the matched cells metastable, and their later fall stalls the time step.
+    # Hold the high node of each cell of copy b in the initial operating point rather than set
+    # it, because gmin stepping, which takes over where Newton fails, drops node sets and leaves
+    # the matched cells metastable, and their later fall stalls the time step.
     lappend deck "* stored data of copy b, high nodes held and low nodes set"
     lappend deck {*}[cells _b .ic {{vdd}} "" $count]
     lappend deck {*}[cells _b .nodeset "" [fmt $clamp_level] $count]
