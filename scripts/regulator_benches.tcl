@@ -5,12 +5,14 @@ set rows 16
 set columns 16
 set banks 4
 set ramp 2e-6
+set ramp_steps 20
 set stop 250e-6
 set level_window 20e-6
 set clamp_level 0.65
 set cell_tilt 0.05
 set hold_time 1e-6
 set least_split 0.9
+set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fmt {value} {
     return [format %.6g $value]
@@ -48,99 +50,191 @@ proc reference {suffix ramped} {
     return $lines
 }
 
-# Supplies of one copy, either steady or ramped from 0 V, and its logic pins, through kit
-# cells or, where kit cells stall the start-up transient, through 10 kohm
-proc supplies {suffix ramped {drivers cells}} {
-    global ramp
+# Supplies of one copy, either steady or ramped from 0 V, and its logic pins through kit cells
+proc supplies {suffix ramped} {
+    global ramp ramp_steps
     set lines {}
-    set pins {deep_src {deep*vdd} sleep_src {vdd}}
-    if {$drivers ne "cells"} {
-        lappend pins deep_n_src {(1-deep)*vdd}
-    }
-    foreach {name level} [concat {vdd {vdd} vddr {vdd} vddd {vdd}} $pins] {
-        if {$ramped} {
-            set value "pwl(0 0 [fmt $ramp] {$level})"
-        } else {
+    foreach {name level} {vdd {vdd} vddr {vdd} vddd {vdd} deep_src {deep*vdd} sleep_src {vdd}} {
+        if {!$ramped} {
             set value "{$level}"
+        } elseif {$name eq "vdd"} {
+            # Break the array's supply ramp into straight steps, each a breakpoint, so that the time
+            # step stays short while every cell of the copy regenerates at once. One step of 0.5 us
+            # there stopped the run at ss with best-case passives.
+            set points {0 0}
+            for {set step 1} {$step <= $ramp_steps} {incr step} {
+                lappend points [fmt [expr {$ramp * $step / $ramp_steps}]] "{[fmt [expr {double($step) / $ramp_steps}]]*$level}"
+            }
+            set value "pwl([join $points])"
+        } else {
+            set value "pwl(0 0 [fmt $ramp] {$level})"
         }
         lappend lines "v$name$suffix $name$suffix 0 $value"
     }
-    if {$drivers eq "cells"} {
-        lappend lines "xdeep$suffix deep$suffix deep_src$suffix vddd$suffix 0 sg13g2_buf_1"
-        lappend lines "xdeep_n$suffix deep_n$suffix deep$suffix vddd$suffix 0 sg13g2_inv_1"
-        lappend lines "xsleep$suffix sleep$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
-        lappend lines "xpre$suffix pre_n$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
-    } else {
-        lappend lines "rdeep$suffix deep_src$suffix deep$suffix 10k"
-        lappend lines "rdeep_n$suffix deep_n_src$suffix deep_n$suffix 10k"
-        lappend lines "rsleep$suffix sleep_src$suffix sleep$suffix 10k"
-        lappend lines "rpre$suffix sleep_src$suffix pre_n$suffix 10k"
-    }
+    lappend lines "xdeep$suffix deep$suffix deep_src$suffix vddd$suffix 0 sg13g2_buf_1"
+    lappend lines "xdeep_n$suffix deep_n$suffix deep$suffix vddd$suffix 0 sg13g2_inv_1"
+    lappend lines "xsleep$suffix sleep$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
+    lappend lines "xpre$suffix pre_n$suffix sleep_src$suffix vddd$suffix 0 sg13g2_buf_1"
     return $lines
 }
 
-# Suffix of a bank's instances and bitlines, where the first bank keeps the plain names
-proc bank_name {suffix bank} {
-    return [expr {$bank == 0 ? $suffix : "${suffix}_b$bank"}]
-}
-
 # Array and columns of one bank in retention: wordlines low, precharge off, write drivers off
-proc load {suffix {bank 0}} {
+proc load {suffix} {
     global rows columns
-    set name [bank_name $suffix $bank]
     set wordlines [lrepeat $rows 0]
     set bitlines {}
     set complements {}
     for {set c 0} {$c < $columns} {incr c} {
-        lappend bitlines bl$c$name
-        lappend complements blb$c$name
+        lappend bitlines bl$c$suffix
+        lappend complements blb$c$suffix
     }
-    set lines [list "xarray$name [join $wordlines]" "+ [join $bitlines]" "+ [join $complements]" \
+    set lines [list "xarray$suffix [join $wordlines]" "+ [join $bitlines]" "+ [join $complements]" \
         "+ vdd$suffix vvss$suffix 0 hb_array"]
     for {set c 0} {$c < $columns} {incr c} {
-        lappend lines "xcol$c$name bl$c$name blb$c$name pre_n$suffix 0 0 0 vdd$suffix vvss$suffix 0 hb_column"
+        lappend lines "xcol$c$suffix bl$c$suffix blb$c$suffix pre_n$suffix 0 0 0 vdd$suffix vvss$suffix 0 hb_column"
     }
-    lappend lines "cvvss$name vvss$suffix 0 20f"
+    lappend lines "cvvss$suffix vvss$suffix 0 20f"
     return $lines
 }
 
-# Every bank of one copy on its VVSS
-proc loads {suffix count} {
+# Sizes of a leaf cell's kit devices, read from its schematic by instance name
+proc device_sizes {cell} {
+    global root
+    set channel [open [file join $root xschem $cell.sch] r]
+    set text [read $channel]
+    close $channel
+    set sizes {}
+    foreach {whole symbol attributes} [regexp -all -inline {C \{sg13g2_pr/(\w+)\.sym\} \S+ \S+ \S+ \S+ \{([^\}]*)\}} $text] {
+        set values [dict create model $symbol]
+        foreach key {name w l ng ad as pd ps} {
+            if {![regexp "(?:^|\\s)$key=(\\S+)" $attributes -> value]} {
+                error "$cell.sch: a $symbol lacks $key"
+            }
+            dict set values $key $value
+        }
+        dict set sizes [dict get $values name] $values
+    }
+    return $sizes
+}
+
+# Kit devices of a leaf cell with m= copies, terminals given by the cell's port names
+proc lumped_devices {cell prefix suffix terminals ports copies} {
+    set sizes [device_sizes $cell]
+    if {[lsort [dict keys $sizes]] ne [lsort [dict keys $terminals]]} {
+        error "$cell.sch holds [lsort [dict keys $sizes]], expected [lsort [dict keys $terminals]]"
+    }
     set lines {}
-    for {set bank 0} {$bank < $count} {incr bank} {
-        lappend lines {*}[load $suffix $bank]
+    dict for {device pins} $terminals {
+        set size [dict get $sizes $device]
+        set nets {}
+        foreach pin $pins {
+            lappend nets [dict get $ports $pin]
+        }
+        set line "x${prefix}_[string tolower $device]$suffix [join $nets] [dict get $size model]"
+        foreach key {w l ng} {
+            append line " $key=[dict get $size $key]"
+        }
+        append line " m=$copies"
+        foreach key {ad as pd ps} {
+            append line " $key=[dict get $size $key]"
+        }
+        lappend lines $line
     }
     return $lines
 }
 
-# High and low node of every cell, in the order of the checkerboard
+# Wire capacitance of one bank's VVSS and of one of its bitlines, read from the array netlist
+proc array_wiring {} {
+    global root
+    set channel [open [file join $root spice hb_array.spice] r]
+    set text [read $channel]
+    close $channel
+    set vvss 0.0
+    foreach {whole value} [regexp -all -inline -line {^cvs\d+ \S+ VSUB ([0-9.]+)f$} $text] {
+        set vvss [expr {$vvss + $value}]
+    }
+    if {![regexp -line {^cbl0 \S+ VSUB ([0-9.]+)f$} $text -> bitline] || $vvss == 0} {
+        error "spice/hb_array.spice gives no VVSS rail or bitline capacitance"
+    }
+    return [list $vvss $bitline]
+}
+
+# Terminals (drain gate source bulk) of the bitcell's and the column's devices
+set cell_terminals {
+    MPU1 {Q QB VDD VDD} MPD1 {Q QB VVSS VSUB} MPU2 {QB Q VDD VDD} MPD2 {QB Q VVSS VSUB}
+    MPG1 {BL WL Q VSUB} MPG2 {BLB WL QB VSUB}
+}
+set column_terminals {
+    MPRE1 {BL PRE_N VDD VDD} MPRE2 {BLB PRE_N VDD VDD} MEQ {BLB PRE_N BL VDD}
+    MWD1 {BL WE write_bl VSUB} MWD2 {write_bl DN VVSS VSUB} MWD3 {BLB WE write_blb VSUB}
+    MWD4 {write_blb D VVSS VSUB}
+}
+
+# Banks beside the first as one lumped load: a cell per stored state and one column, each
+# device with m= for its copies, on one bitline pair that stands for all of their bitlines
+# Every bitline of the checkerboard reaches as many cells storing 1 as storing 0, so the
+# lumped pair sees the same share of high and low pass-gate sources as each real bitline.
+proc lumped_load {suffix banks} {
+    global rows columns cell_terminals column_terminals
+    lassign [array_wiring] vvss_ff bitline_ff
+    set lines {}
+    set common [dict create WL 0 VDD vdd$suffix VVSS vvss$suffix VSUB 0 \
+        BL bl_lumped$suffix BLB blb_lumped$suffix]
+    set cells [expr {$banks * $rows * $columns / 2}]
+    foreach bit {1 0} {
+        set ports [dict merge $common [dict create Q q_lumped$bit$suffix QB qb_lumped$bit$suffix]]
+        lappend lines {*}[lumped_devices hb_bitcell lumped_cell$bit $suffix $cell_terminals $ports $cells]
+    }
+    set ports [dict merge $common [dict create PRE_N pre_n$suffix WE 0 D 0 DN 0 \
+        write_bl write_bl_lumped$suffix write_blb write_blb_lumped$suffix]]
+    lappend lines {*}[lumped_devices hb_column lumped_column $suffix $column_terminals $ports [expr {$banks * $columns}]]
+    set lines [lsort $lines]
+    lappend lines "cbl_lumped$suffix bl_lumped$suffix 0 [fmt [expr {$banks * $columns * $bitline_ff}]]f"
+    lappend lines "cblb_lumped$suffix blb_lumped$suffix 0 [fmt [expr {$banks * $columns * $bitline_ff}]]f"
+    lappend lines "cvvss_lumped$suffix vvss$suffix 0 [fmt [expr {$banks * ($vvss_ff + 20)}]]f"
+    return $lines
+}
+
+# The first bank in full and, with more banks, the others lumped beside it on its VVSS
+proc loads {suffix count} {
+    set lines [load $suffix]
+    if {$count > 1} {
+        lappend lines "* [expr {$count - 1}] more banks lumped" {*}[lumped_load $suffix [expr {$count - 1}]]
+    }
+    return $lines
+}
+
+# High and low node of every cell of the first bank, in the order of the checkerboard,
+# and with more banks a last row with the lumped cell of each stored state
 proc cell_nodes {suffix count} {
     global rows columns
     set cells {}
-    for {set bank 0} {$bank < $count} {incr bank} {
-        set name [bank_name $suffix $bank]
-        for {set r 0} {$r < $rows} {incr r} {
-            set row {}
-            for {set c 0} {$c < $columns} {incr c} {
-                set nodes [list xarray$name.q_${r}_$c xarray$name.qb_${r}_$c]
-                if {![bit $r $c]} {
-                    set nodes [lreverse $nodes]
-                }
-                lappend row $nodes
+    for {set r 0} {$r < $rows} {incr r} {
+        set row {}
+        for {set c 0} {$c < $columns} {incr c} {
+            set nodes [list xarray$suffix.q_${r}_$c xarray$suffix.qb_${r}_$c]
+            if {![bit $r $c]} {
+                set nodes [lreverse $nodes]
             }
-            lappend cells $row
+            lappend row $nodes
         }
+        lappend cells $row
+    }
+    if {$count > 1} {
+        lappend cells [list [list q_lumped1$suffix qb_lumped1$suffix] [list qb_lumped0$suffix q_lumped0$suffix]]
     }
     return $cells
 }
 
-# Cell states, one line per row, the low node left free where low is empty
+# Cell states, one line per row, a node left free where its level is empty
 proc cells {suffix command high low {count 1}} {
     set lines {}
     foreach row [cell_nodes $suffix $count] {
         set words {}
         foreach nodes $row {
-            lappend words "v([lindex $nodes 0])=$high"
+            if {$high ne ""} {
+                lappend words "v([lindex $nodes 0])=$high"
+            }
             if {$low ne ""} {
                 lappend words "v([lindex $nodes 1])=$low"
             }
@@ -150,50 +244,54 @@ proc cells {suffix command high low {count 1}} {
     return $lines
 }
 
-# Bitlines of every bank at one level, one line per bank
+# Bitlines of the first bank and of the lumped banks at one level
 proc bitlines {command suffix count level} {
     global columns
-    set lines {}
-    for {set bank 0} {$bank < $count} {incr bank} {
-        set name [bank_name $suffix $bank]
-        set line $command
-        for {set c 0} {$c < $columns} {incr c} {
-            append line " v(bl$c$name)=$level v(blb$c$name)=$level"
-        }
-        lappend lines $line
+    set line $command
+    for {set c 0} {$c < $columns} {incr c} {
+        append line " v(bl$c$suffix)=$level v(blb$c$suffix)=$level"
+    }
+    set lines [list $line]
+    if {$count > 1} {
+        lappend lines "$command v(bl_lumped$suffix)=$level v(blb_lumped$suffix)=$level"
     }
     return $lines
 }
 
 # Least split of every cell towards its stored data, refused below a share of the headroom
-# One compose takes fewer than 1000 values, so each bank gets its own vectors, named apart so
-# that a compose that fails cannot leave another bank's vector in its place.
-proc cell_check {mode count} {
+# One compose takes fewer than 1000 values, so the first bank and the lumped cells get their
+# own vectors, named apart so that a compose that fails cannot leave another's in its place.
+# Where index is given, each node is read at that point of a transient.
+proc cell_check {tag suffix count where {index ""}} {
     global rows least_split
+    set at [expr {$index eq "" ? "" : "\[$index\]"}]
     set lines [list "* judge every cell against its stored data"]
-    set cells [cell_nodes "" $count]
+    set cells [cell_nodes $suffix $count]
+    set groups [list 0 [lrange $cells 0 [expr {$rows - 1}]]]
+    if {$count > 1} {
+        lappend groups lumped [lrange $cells $rows end]
+    }
     set minima {}
-    for {set bank 0} {$bank < $count} {incr bank} {
-        set first [expr {$bank * $rows}]
-        foreach {side index} {high 0 low 1} {
-            set command "compose ${side}_${mode}_$bank values"
-            foreach row [lrange $cells $first [expr {$first + $rows - 1}]] {
+    foreach {group group_rows} $groups {
+        foreach {side position} {high 0 low 1} {
+            set command "compose ${side}_${tag}_$group values"
+            foreach row $group_rows {
                 set words {}
                 foreach nodes $row {
-                    lappend words "v([lindex $nodes $index])"
+                    lappend words "v([lindex $nodes $position])$at"
                 }
                 lappend lines "$command [join $words]"
                 set command "+"
             }
         }
-        lappend lines "let split_${mode}_$bank = vecmin(high_${mode}_$bank - low_${mode}_$bank)"
-        lappend minima split_${mode}_$bank
+        lappend lines "let split_${tag}_$group = vecmin(high_${tag}_$group - low_${tag}_$group)"
+        lappend minima split_${tag}_$group
     }
-    lappend lines "compose splits_$mode values [join $minima]"
-    lappend lines "let least_split_${mode}_mv = 1000*vecmin(splits_$mode)"
-    lappend lines "print least_split_${mode}_mv"
-    lappend lines "if least_split_${mode}_mv lt [fmt [expr {1000 * $least_split}]]*(v(vdd) - v(vvss))"
-    lappend lines "  echo \"Error: a cell is off its stored data at the $mode-mode operating point\""
+    lappend lines "compose splits_$tag values [join $minima]"
+    lappend lines "let least_split_${tag}_mv = 1000*vecmin(splits_$tag)"
+    lappend lines "print least_split_${tag}_mv"
+    lappend lines "if least_split_${tag}_mv lt [fmt [expr {1000 * $least_split}]]*(v(vdd$suffix)$at - v(vvss$suffix)$at)"
+    lappend lines "  echo \"Error: a cell is off its stored data $where\""
     lappend lines "end"
     return $lines
 }
@@ -287,7 +385,7 @@ proc stability_deck {title count} {
         lappend deck "if array_${mode}_na gt [expr {1000 * $count}]"
         lappend deck "  echo \"Error: the array draws crowbar current at the $mode-mode operating point\""
         lappend deck "end"
-        lappend deck {*}[cell_check $mode $count]
+        lappend deck {*}[cell_check $mode "" $count "at the $mode-mode operating point"]
         lappend deck "" "* measure the $mode-mode loop" "setplot ac$plot"
         lappend deck "let loop_$mode = -v(vvss)/v(vsense)"
         lappend deck "let loop_${mode}_db = db(loop_$mode)"
@@ -312,7 +410,7 @@ proc startup_deck {title count} {
     set deck [header $title]
     lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1" ".options noinit" ""
     foreach {suffix ramped what} {_a 1 "powered up from 0 V" _b 0 "started from the clamp level"} {
-        lappend deck "* copy $what" {*}[supplies $suffix $ramped resistors] {*}[reference $suffix $ramped]
+        lappend deck "* copy $what" {*}[supplies $suffix $ramped] {*}[reference $suffix $ramped]
         lappend deck "xregulator$suffix vvss$suffix vvss$suffix vrefl$suffix vrefd$suffix deep$suffix deep_n$suffix ibias$suffix vddr$suffix 0 hb_regulator"
         lappend deck "xfooter$suffix vvss$suffix sleep$suffix vdd$suffix 0 hb_footer"
         lappend deck {*}[loads $suffix $count] ""
@@ -322,26 +420,45 @@ proc startup_deck {title count} {
     lappend deck {*}[cells _a .ic [fmt $cell_tilt] 0 $count] ""
     lappend deck "* hold copy b at the clamp level with the sink gate at 0 V"
     lappend deck ".ic v(vvss_b)=[fmt $clamp_level] v(xregulator_b.sink_gate)=0"
-    lappend deck {*}[cells _b .nodeset 1.1 [fmt $clamp_level] $count] ""
-    lappend deck "* nodes that the figures read"
+    # Hold the high node of each cell of copy b in the initial operating point rather than set
+    # it, because gmin stepping, which takes over where Newton fails, drops node sets and leaves
+    # the matched cells metastable, and their later fall stalls the time step.
+    lappend deck "* stored data of copy b, high nodes held and low nodes set"
+    lappend deck {*}[cells _b .ic {{vdd}} "" $count]
+    lappend deck {*}[cells _b .nodeset "" [fmt $clamp_level] $count]
+    # Set the pins that the kit cells drive, because Newton started from 0 V there fails and
+    # the gmin stepping that follows takes four times as long.
+    lappend deck ".nodeset v(deep_b)={deep*vdd} v(deep_n_b)={(1-deep)*vdd} v(sleep_b)={vdd} v(pre_n_b)={vdd}" ""
+    lappend deck "* nodes that the figures and the cell check read"
     set saves {}
     foreach copy {a b} {
-        lappend saves v(vvss_$copy) v(vrefl_$copy) v(vrefd_$copy) i(vvdd_$copy)
+        lappend saves v(vdd_$copy) v(vvss_$copy) v(vrefl_$copy) v(vrefd_$copy)
     }
-    lappend deck ".save [join $saves]" ""
+    lappend deck ".save [join $saves]"
+    foreach copy {a b} {
+        foreach row [cell_nodes _$copy $count] {
+            set words {}
+            foreach nodes $row {
+                lappend words "v([lindex $nodes 0])" "v([lindex $nodes 1])"
+            }
+            lappend deck ".save [join $words]"
+        }
+    }
+    lappend deck ""
     set from [fmt [expr {$stop - $level_window}]]
     set to [fmt $stop]
     lappend deck ".control"
     foreach {mode value reference} {deep 1 vrefd light 0 vrefl} {
-        lappend deck "* start in $mode mode" "alterparam deep=$value" "reset"
+        # The deck's own parameters start it in deep mode, so only light mode reloads it.
+        lappend deck "* start in $mode mode"
+        if {$mode ne "deep"} {
+            lappend deck "alterparam deep=$value" "reset"
+        }
         lappend deck "tran 0.1u $to 0 0.5u"
-        lappend deck "* refuse a run that left cells metastable"
+        lappend deck "* refuse a run whose cells left their data, at its last point"
+        lappend deck "let last = length(time) - 1"
         foreach copy {a b} {
-            lappend deck "meas tran supply_${mode}_$copy avg i(vvdd_$copy) from=$from to=$to"
-            lappend deck "let array_${mode}_${copy}_na = -1e9*supply_${mode}_$copy" "print array_${mode}_${copy}_na"
-            lappend deck "if array_${mode}_${copy}_na gt [expr {1000 * $count}]"
-            lappend deck "  echo \"Error: the array of copy $copy draws crowbar current in $mode mode\""
-            lappend deck "end"
+            lappend deck {*}[cell_check ${mode}_$copy _$copy $count "in copy $copy at the end of the $mode-mode start-up" last]
         }
         lappend deck "* judge each copy against its own reference, the worse of the two at each time"
         lappend deck "let error_${mode}_a = v(vvss_a) - v(${reference}_a)"

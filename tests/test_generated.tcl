@@ -69,7 +69,8 @@ if {$code != 0} {
     }
 }
 
-# Check that every bank has its own instances and bitlines, and that no instance carries m=
+# Check that every full bank has its own instances and bitlines, and that no instance of a
+# project subcircuit carries m=
 proc bank_layout {name path arrays} {
     if {![file exists $path]} {
         miss $name "$path is missing"
@@ -82,7 +83,7 @@ proc bank_layout {name path arrays} {
         if {![regexp {^(x\S+)\s} $line -> instance]} {
             continue
         }
-        if {[regexp {\sm\s*=} $line]} {
+        if {[regexp {\sm\s*=} $line] && ![regexp {\ssg13_(lv|hv)_(nmos|pmos)\s} $line]} {
             lappend problems "$instance carries m="
         }
         if {[dict exists $instances $instance]} {
@@ -112,9 +113,56 @@ proc bank_layout {name path arrays} {
     }
 }
 
-bank_layout banks_stability [file join $root benches stability_banks.sp] 4
-bank_layout banks_startup [file join $root benches startup_banks.sp] 8
+bank_layout banks_stability [file join $root benches stability_banks.sp] 1
+bank_layout banks_startup [file join $root benches startup_banks.sp] 2
 bank_layout banks_single [file join $root benches stability.sp] 1
+
+# Check the lumped banks of one copy against three banks of 16 x 16: copies of each device,
+# the devices of a cell per stored state and of one column, and the wire capacitance
+proc lumped_layout {name path suffix} {
+    if {![file exists $path]} {
+        miss $name "$path is missing"
+        return
+    }
+    set devices {}
+    set capacitors {}
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp "^x(lumped_\\w+)$suffix\\s.*\\sm=(\\d+)\\s" $line -> device copies]} {
+            dict set devices $device $copies
+        } elseif {[regexp "^(c\\w+_lumped)$suffix\\s\\S+\\s0\\s(\\S+)f$" $line -> capacitor value]} {
+            dict set capacitors $capacitor $value
+        }
+    }
+    set expected [dict create]
+    foreach bit {0 1} {
+        foreach device {mpu1 mpu2 mpd1 mpd2 mpg1 mpg2} {
+            dict set expected lumped_cell${bit}_$device 384
+        }
+    }
+    foreach device {mpre1 mpre2 meq mwd1 mwd2 mwd3 mwd4} {
+        dict set expected lumped_column_$device 48
+    }
+    set problems {}
+    if {[lsort -stride 2 $devices] ne [lsort -stride 2 $expected]} {
+        lappend problems "lumped devices [lsort -stride 2 $devices], expected [lsort -stride 2 $expected]"
+    }
+    foreach {capacitor value} {cbl_lumped 245.76 cblb_lumped 245.76 cvvss_lumped 397.92} {
+        if {![dict exists $capacitors $capacitor]} {
+            lappend problems "no $capacitor"
+        } elseif {abs([dict get $capacitors $capacitor] - $value) > 0.01} {
+            lappend problems "$capacitor [dict get $capacitors $capacitor] fF, expected $value fF"
+        }
+    }
+    if {[llength $problems] > 0} {
+        miss $name [join $problems "; "]
+    } else {
+        pass $name
+    }
+}
+
+lumped_layout lumped_stability [file join $root benches stability_banks.sp] ""
+lumped_layout lumped_startup_a [file join $root benches startup_banks.sp] _a
+lumped_layout lumped_startup_b [file join $root benches startup_banks.sp] _b
 
 # Read the deep-mode cell check of the four-bank loop-gain deck and the nodes that it reads
 set check {}
@@ -179,8 +227,8 @@ proc expect_split {name moved expected refused} {
     }
 }
 
-if {[llength $highs] != 1024 || [llength $lows] != 1024} {
-    miss cell_check_nodes "the four-bank check reads [llength $highs] high and [llength $lows] low nodes, expected 1024 each"
+if {[llength $highs] != 258 || [llength $lows] != 258} {
+    miss cell_check_nodes "the four-bank check reads [llength $highs] high and [llength $lows] low nodes, expected 258 each"
 } else {
     pass cell_check_nodes
     set first_high [lindex $highs 0]
@@ -193,8 +241,10 @@ if {[llength $highs] != 1024 || [llength $lows] != 1024} {
     expect_split cell_check_low_near [dict create $last_low 0.45] 750 0
     expect_split cell_check_low_far [dict create $last_low 0.5] 700 1
 
-    # Check a flipped cell in the first bank and a metastable cell in the last
+    # Check a flipped cell in the first bank, a flipped lumped cell storing 1 and a metastable
+    # lumped cell storing 0
     expect_split cell_check_flipped_first [dict create $first_high 0.4 $first_low 1.2] -800 1
+    expect_split cell_check_flipped_lumped [dict create [lindex $highs 256] 0.4 [lindex $lows 256] 1.2] -800 1
     expect_split cell_check_metastable_last [dict create $last_high 0.8 $last_low 0.8] 0 1
 
     # Check that the least of two weak cells is taken in either order
@@ -208,6 +258,84 @@ if {[llength $highs] != 1024 || [llength $lows] != 1024} {
     } else {
         miss cell_check_missing "a missing cell node was not refused: [string trim $output]"
     }
+}
+
+# Read the check of copy a at the end of the deep-mode start-up of four banks
+set final_check {}
+set final_highs {}
+set final_lows {}
+set deck [file join $root benches startup_banks.sp]
+if {[file exists $deck]} {
+    set lines [split [read_text $deck] "\n"]
+    set start [lsearch -exact $lines "let last = length(time) - 1"]
+    if {$start >= 0} {
+        set final_check [lrange $lines $start [lsearch -exact -start $start $lines "end"]]
+    }
+    set side ""
+    foreach line $final_check {
+        regexp {^compose (high|low)_} $line -> side
+        if {[regexp {^(compose|\+) } $line]} {
+            foreach {whole node} [regexp -all -inline {v\(([^)]+)\)} $line] {
+                lappend final_${side}s $node
+            }
+        }
+    }
+}
+
+# Run the start-up check on nodes driven by ramps: high nodes rise from 0 V to VDD and low
+# nodes to VVSS by 1 us, unless a case gives a node its own pwl, and return ngspice's result
+proc final_check {name moved} {
+    global final_check final_highs final_lows scratch
+    set lines [list "* start-up cell check case $name" "vsupply vdd_a 0 1.2" "vground vvss_a 0 0.4"]
+    set index 0
+    foreach node [concat $final_highs $final_lows] level [concat [lrepeat [llength $final_highs] 1.2] [lrepeat [llength $final_lows] 0.4]] {
+        set value "pwl(0 0 1u $level 2u $level)"
+        if {[dict exists $moved $node]} {
+            set value "pwl([dict get $moved $node])"
+        }
+        lappend lines "vcell[incr index] $node 0 $value"
+    }
+    lappend lines ".control" "tran 0.1u 2u" {*}$final_check ".endc" ".end"
+    set path [file join $scratch $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return [run_command ngspice -b $path]
+}
+
+# Check the least split at the last point and the verdict against a known answer
+proc expect_final {name moved expected refused} {
+    lassign [final_check $name $moved] code output
+    set value [figure $output least_split_deep_a_mv]
+    set error [regexp {Error: a cell is off its stored data in copy a} $output]
+    if {$code != 0} {
+        miss $name "ngspice exit code $code: [string trim $output]"
+    } elseif {![string is double -strict $value]} {
+        miss $name "no least_split_deep_a_mv printed: [string trim $output]"
+    } elseif {abs($value - $expected) > 0.5} {
+        miss $name "least_split_deep_a_mv = $value, expected $expected"
+    } elseif {$error != $refused} {
+        miss $name [expr {$refused ? "the cell was not refused" : "a cell at its data was refused"}]
+    } else {
+        pass $name
+    }
+}
+
+if {[llength $final_highs] != 258 || [llength $final_lows] != 258} {
+    miss final_check_nodes "the start-up check of copy a reads [llength $final_highs] high and [llength $final_lows] low nodes, expected 258 each"
+} else {
+    pass final_check_nodes
+
+    # Check cells that ramp to their data, so that the split early in the run is not judged
+    expect_final final_check_held {} 800 0
+
+    # Check a cell of the first bank that flips only after the ramp, and a lumped cell that
+    # is metastable at 1 us and resolves by the end
+    set first [dict create [lindex $final_highs 0] "0 0 1u 1.2 1.5u 1.2 2u 0.4" \
+        [lindex $final_lows 0] "0 0 1u 0.4 1.5u 0.4 2u 1.2"]
+    expect_final final_check_flipped_late $first -800 1
+    set lumped [dict create [lindex $final_highs end] "0 0 1u 0.8 2u 1.2" [lindex $final_lows end] "0 0 1u 0.8 2u 0.4"]
+    expect_final final_check_resolved_late $lumped 800 0
 }
 
 # Check that a missing output folder is refused
