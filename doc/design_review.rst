@@ -75,7 +75,7 @@ The plan was reviewed twice before the circuits were drawn, each time by reading
    * - R5
      - The stability and start-up benches drove their logic pins through 10 kohm from ideal sources, and their operating points could land the matched array on its metastable point.
      - medium
-     - The pins are driven by kit cells. The stability bench sets every cell node and the driven pin levels as node sets, so the operating point converges without gmin stepping, and it refuses an operating point that does not regulate or that draws crowbar current. The start-up bench runs with gmin at 1e-15, because with the default its time step collapses on a kit buffer's internal node.
+     - The pins are driven by kit cells. The stability bench sets every cell node and the driven pin levels as node sets, so the operating point converges without gmin stepping, and it refuses an operating point that does not regulate or that draws crowbar current. The start-up benches drive the same pins through kit cells, with the powered-up copy's supply ramp in 20 steps and the clamp-level copy's high cell nodes held by .ic (doc/notes/metastable_power_up.rst).
      - stability and startup benches at every corner
    * - R6
      - No bench read a mismatched cell. A cell ratio of 1.5 at fs, 1.08 V, 70 C was estimated to leave 40 to 70 mV of read margin at 3.6 sigma.
@@ -120,10 +120,25 @@ The plan was reviewed twice before the circuits were drawn, each time by reading
    * - R14
      - On a fresh clone ``make retain`` stopped after the netlists, because ``make sim`` did not build the layouts that the configuration simulates. CI never ran that command.
      - medium
-     - ``make sim`` builds the netlists, the sequencer and both layouts, and .ci/run runs ``make retain`` first, before anything else is built.
+     - ``make sim`` builds the netlists, the sequencer and both layouts. .ci/run starts ``make retain`` at its beginning in a clone of its own, which starts from nothing, and waits for it at the end, so that its failure fails CI without holding up the rest.
      - .ci/run
    * - R15
      - The stability bench refused an operating point only when the array drew over 1,000 nA, so a mismatch sample at sf, 1.08 V, 0 C with one metastable cell (131 nA) gave a phase margin of 73 degrees, measured on the wrong load.
      - medium
      - The bench prints the least split of every cell against the stored checkerboard and refuses a run below 0.9 times VDD less VVSS. Its operating point is found in two steps: a 1 us transient with every high node held by .ic, then node sets at the values that it settled to. Direct Newton had failed at the 1 nA IBIAS pin, the footer gate or a floating bitline, and gmin stepping then dropped the node sets, which left cells metastable. The checks read the operating point of the ac run itself.
      - stability bench with 30 mismatch samples at tt and sf (pm_deep_mismatch, pm_light_mismatch), stability_banks
+   * - R18
+     - signoff/crossings.toml ran five of the eight combinations of process and passives that the locked corners leave out (sf_wcs, fs_bcs and tt_wcs were missing), and the phase margin under mismatch and with four banks ran with typical passives only, although one bank has its least margin with best-case passives.
+     - low
+     - The three corners are added to the passive rows, the phase margin under mismatch is sampled 30 times at sf_bcs and ss_bcs (pm_deep_mismatch_passives, pm_light_mismatch_passives), and the four-bank rows run at sf_bcs and ss_bcs as well.
+     - signoff/crossings.toml in CI, and doc/crossings.rst
+   * - R19
+     - The start-up bench stopped with "timestep too small" at ss with best-case passives, and one crossing without a figure left all four start-up rows "not measured" at every crossing on the crossings page. The start-up and hold benches refused a sample only above 1,000 nA of array current.
+     - medium
+     - The start-up benches drive DEEP, DEEP_N, SLEEP and PRE_N through kit cells and converge at every locked corner and crossing, ss with best-case passives among them (doc/notes/metastable_power_up.rst). They and the hold bench judge every cell against its stored data and print the least split: the start-up benches both copies at the end of each mode, the hold bench every cell and the cell under test at the end of each settling window (least_split_deep_mv, least_split_light_mv). The crossings page gives each row's least and greatest figure at every corner from the run's spec/values.csv, so a corner that stops no longer hides the others.
+     - startup and startup_banks at every corner and crossing, hold with its samples, doc/crossings.rst
+   * - N5
+     - CI's budget of 400 core-minutes and 60 minutes on 8 cores is twice the 200 core-minutes that let CI finish within its 120 minutes on a 2-core machine.
+     - medium
+     - The benches are cut without dropping a corner, sample or row (doc/notes/ci_run_time.rst). ci_run_time stays in signoff/pending with the core-minutes of each CI run until the simulations reach 200 core-minutes.
+     - the README's run-time table, from a CI run on a clean clone

@@ -17,7 +17,9 @@ The same cause showed in the hold bench at ff. Its operating point, started from
 
 The stability bench drives its logic pins through kit cells. Its operating point is started from node sets on every cell node (the high node at the supply, the low node at the deep level) and on the driven pins, so that it converges without gmin stepping, which would drop the node sets. It still refuses an operating point that does not regulate or that draws crowbar current. The section below gives the method that replaced these node sets.
 
-The start-up bench keeps its 10 kohm drivers. With kit buffers its transient stopped with "timestep too small" on a buffer's internal node 2 to 3 us in, just after the ramp of the powered-up copy ends. A gmin of 1e-15 cured one run and not the next, and a larger itl4, a smaller abstol, trapezoidal integration and rshunt did not help. signoff/pending lists it.
+The start-up bench kept its 10 kohm drivers for a while. With kit buffers its transient stopped with "timestep too small" on a buffer's internal node 2 to 3 us in, just after the ramp of the powered-up copy ends. A gmin of 1e-15 cured one run and not the next, and a larger itl4, a smaller abstol, trapezoidal integration and rshunt did not help. The same stop came back at ss with best-case passives, 1.5 us into the ramp on node deep_a, with the 10 kohm drivers too.
+
+Two causes were found there. The copy that starts at the clamp level only node-set its cells, so Newton failed, and the gmin stepping that followed dropped the node sets and left every cell of that copy metastable (least split -640 mV in deep mode, 0 mV in light); their later fall stopped the run at 77.7 us. In the powered-up copy all 256 cells regenerate together between 1.4 and 2.0 us, and one 0.5 us step across that stopped the run at 1.47 us; a plain ngspice run of the deck reproduced it. The clamp-level copy now holds its cells' high nodes with ``.ic`` and node-sets their low nodes and the driven pins, and the supply ramp is written in 20 steps, each a breakpoint, so that the step is cut back before the cells regenerate. With these the start-up benches drive DEEP, DEEP_N, SLEEP and PRE_N through kit cells at every locked corner and at the seven crossings, ss with best-case passives among them. Both benches check every cell of both copies against its stored data at the end of each mode and refuse a run below 0.9 times VDD less VVSS, in place of the 1,000 nA guard.
 
 Stability bench under mismatch
 ------------------------------
