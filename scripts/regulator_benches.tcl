@@ -9,7 +9,6 @@ set stop 250e-6
 set level_window 20e-6
 set clamp_level 0.65
 set cell_tilt 0.05
-set hold_time 1e-6
 set least_split 0.9
 
 proc fmt {value} {
@@ -212,17 +211,12 @@ proc write_deck {path lines} {
 
 # Loop-gain bench with count banks on one VVSS
 proc stability_deck {title count} {
-    global hold_time
-    set step [fmt [expr {$hold_time / 10}]]
-    set time [fmt $hold_time]
     set deck [header $title]
     lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1"
-    # Start the bias pin 0.2 V below the supply, near the gate-source voltage of its
-    # diode-connected PMOS at 1 nA, until the held transient has found it.
-    lappend deck ".param vvss_level={deep*vref_deep+(1-deep)*vref_light} vvss_shift=0 bias_level={vdd-0.2} gate_level=0 line_level={vdd}"
     # Allow Newton 500 iterations, because it creeps on the floating bitlines and write-driver
-    # nodes, which carry only leakage.
-    lappend deck ".options keepopinfo noinit itl1=500" ""
+    # nodes, which carry only leakage. Tighten reltol, because at the default the loop's high
+    # gain leaves VVSS up to 0.3 mV from its solution, which then depends on the start.
+    lappend deck ".options keepopinfo noinit itl1=500 reltol=1e-5" ""
     lappend deck "* supplies and pins" {*}[supplies "" 0] ""
     lappend deck "* always-on reference" {*}[reference "" 0] ""
     lappend deck "* regulator and footer, loop broken at the sense input"
@@ -235,22 +229,19 @@ proc stability_deck {title count} {
         lappend deck "* $count banks of array and columns in retention on one VVSS"
     }
     lappend deck {*}[loads "" $count] ""
-    # Hold only the high node of each cell in the transient's operating point, so that every
-    # cell keeps its data while the loop finds its level, with no bistable cell to resolve.
-    lappend deck "* stored data, high nodes only"
-    lappend deck {*}[cells "" .ic {{vdd}} "" $count] ""
     # Newton started from a zero-bias guess fails at the nanoamp bias pin, at the footer's gate,
     # whose minimum-size driver it swings past its drain junction, and on the floating bitlines,
     # and the gmin stepping that follows drops the node sets and leaves cells at their metastable
-    # point. These nodes and VVSS are therefore set where the held transient found them.
-    lappend deck "* stored data, the levels found and the driven pins"
+    # point. Both modes share these node sets, because the light mode reruns without a reset.
+    # VVSS starts midway between its levels and the bias pin near its diode voltage at 1 nA.
+    lappend deck "* stored data, starting levels and the driven pins"
     lappend deck {*}[cells "" .nodeset {{vdd}} "" $count]
-    lappend deck ".nodeset v(vvss)={vvss_level+vvss_shift} v(ibias)={bias_level} v(xfooter.footer_gate)={gate_level}"
-    lappend deck {*}[bitlines .nodeset "" $count {{line_level}}]
-    lappend deck ".nodeset v(deep)={deep*vdd} v(deep_n)={(1-deep)*vdd} v(sleep)={vdd} v(pre_n)={vdd}" ""
+    lappend deck ".nodeset v(vvss)={(vref_deep+vref_light)/2} v(ibias)={vdd-0.3} v(xfooter.footer_gate)=0"
+    lappend deck {*}[bitlines .nodeset "" $count {{vdd}}]
+    lappend deck ".nodeset v(sleep)={vdd} v(pre_n)={vdd}" ""
     # Keep the plots small, because each of the cell check's node reads searches the whole plot
     lappend deck "* nodes that the figures and the cell check read"
-    lappend deck ".save v(vdd) v(vvss) v(vsense) v(vrefl) v(vrefd) v(ibias) v(xfooter.footer_gate) v(bl0) i(vvdd) i(vvddr)"
+    lappend deck ".save v(vdd) v(vvss) v(vsense) v(vrefl) v(vrefd) i(vvdd) i(vvddr)"
     foreach row [cell_nodes "" $count] {
         set words {}
         foreach nodes $row {
@@ -259,23 +250,18 @@ proc stability_deck {title count} {
         lappend deck ".save [join $words]"
     }
     lappend deck "" ".control"
-    lappend deck "* find the deep-mode levels with every cell held at its data"
-    lappend deck "tran $step $time 0 $step"
-    lappend deck "meas tran held_level find v(vvss) at=$time"
-    lappend deck "meas tran held_reference find v(vrefd) at=$time"
-    lappend deck "meas tran held_bias find v(ibias) at=$time"
-    lappend deck "meas tran held_gate find v(xfooter.footer_gate) at=$time"
-    lappend deck "meas tran held_line find v(bl0) at=$time"
-    lappend deck "let held_shift = held_level - held_reference"
-    lappend deck "alterparam vvss_shift=\$&held_shift" "alterparam bias_level=\$&held_bias" "alterparam gate_level=\$&held_gate"
-    lappend deck "alterparam line_level=\$&held_line" ""
     set plot 0
-    foreach {mode value level} {deep 1 vrefd light 0 vrefl} {
+    foreach {mode level} {deep vrefd light vrefl} {
         incr plot
         # The small-signal run solves its own operating point, so the checks read the copy of it
-        # that keepopinfo leaves in op1 and op2 rather than a separate op.
-        lappend deck "* run the $mode-mode loop from the level found and read the operating point that it used"
-        lappend deck "alterparam deep=$value" "reset" "ac dec 20 1 100meg" "setplot op$plot"
+        # that keepopinfo leaves in op1 and op2 rather than a separate op. The deck starts in deep
+        # mode, and the light mode is set at the pin's source, because alterparam would need a
+        # reset, which reads the whole deck again.
+        lappend deck "* run the $mode-mode loop and read the operating point that it used"
+        if {$mode eq "light"} {
+            lappend deck "alter vdeep_src dc=0"
+        }
+        lappend deck "ac dec 20 1 100meg" "setplot op$plot"
         lappend deck "let vvss_${mode}_mv = 1000*v(vvss)"
         lappend deck "let offset_${mode}_mv = 1000*(v(vvss) - v($level))"
         lappend deck "print vvss_${mode}_mv offset_${mode}_mv"
