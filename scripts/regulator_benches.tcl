@@ -212,7 +212,7 @@ proc write_deck {path lines} {
 # Loop-gain bench with count banks on one VVSS
 proc stability_deck {title count} {
     set deck [header $title]
-    lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=1"
+    lappend deck ".param vdd=1.2 vref_light=0.20 vref_deep=0.40 deep=0"
     # Allow Newton 500 iterations, because it creeps on the floating bitlines and write-driver
     # nodes, which carry only leakage. Tighten reltol, because at the default the loop's high
     # gain leaves VVSS up to 0.3 mV from its solution, which then depends on the start.
@@ -232,13 +232,14 @@ proc stability_deck {title count} {
     # Newton started from a zero-bias guess fails at the nanoamp bias pin, at the footer's gate,
     # whose minimum-size driver it swings past its drain junction, and on the floating bitlines,
     # and the gmin stepping that follows drops the node sets and leaves cells at their metastable
-    # point. Both modes share these node sets, because the light mode reruns without a reset.
-    # VVSS starts midway between its levels and the bias pin near its diode voltage at 1 nA.
-    lappend deck "* stored data, starting levels and the driven pins"
+    # point. These nodes, VVSS and the mode pins are therefore set at their light-mode levels,
+    # and the bias pin near its diode voltage at 1 nA. The deep mode then converges directly
+    # from the same node sets, but the light mode does not from deep-mode node sets.
+    lappend deck "* stored data, light-mode levels and the driven pins"
     lappend deck {*}[cells "" .nodeset {{vdd}} "" $count]
-    lappend deck ".nodeset v(vvss)={(vref_deep+vref_light)/2} v(ibias)={vdd-0.3} v(xfooter.footer_gate)=0"
+    lappend deck ".nodeset v(vvss)={vref_light} v(ibias)={vdd-0.3} v(xfooter.footer_gate)=0"
     lappend deck {*}[bitlines .nodeset "" $count {{vdd}}]
-    lappend deck ".nodeset v(sleep)={vdd} v(pre_n)={vdd}" ""
+    lappend deck ".nodeset v(deep)=0 v(deep_n)={vdd} v(sleep)={vdd} v(pre_n)={vdd}" ""
     # Keep the plots small, because each of the cell check's node reads searches the whole plot
     lappend deck "* nodes that the figures and the cell check read"
     lappend deck ".save v(vdd) v(vvss) v(vsense) v(vrefl) v(vrefd) i(vvdd) i(vvddr)"
@@ -251,17 +252,20 @@ proc stability_deck {title count} {
     }
     lappend deck "" ".control"
     set plot 0
-    foreach {mode level} {deep vrefd light vrefl} {
+    foreach {mode level} {light vrefl deep vrefd} {
         incr plot
         # The small-signal run solves its own operating point, so the checks read the copy of it
-        # that keepopinfo leaves in op1 and op2 rather than a separate op. The deck starts in deep
-        # mode, and the light mode is set at the pin's source, because alterparam would need a
+        # that keepopinfo leaves in op1 and op2 rather than a separate op. The deck starts in light
+        # mode, and the deep mode is set at the pin's source, because alterparam would need a
         # reset, which reads the whole deck again.
         lappend deck "* run the $mode-mode loop and read the operating point that it used"
-        if {$mode eq "light"} {
-            lappend deck "alter vdeep_src dc=0"
+        if {$mode eq "deep"} {
+            lappend deck "alter vdeep_src dc=\$pin_level"
         }
         lappend deck "ac dec 20 1 100meg" "setplot op$plot"
+        if {$mode eq "light"} {
+            lappend deck "let supply = v(vdd)" "set pin_level = \$&supply"
+        }
         lappend deck "let vvss_${mode}_mv = 1000*v(vvss)"
         lappend deck "let offset_${mode}_mv = 1000*(v(vvss) - v($level))"
         lappend deck "print vvss_${mode}_mv offset_${mode}_mv"

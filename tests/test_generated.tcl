@@ -123,7 +123,12 @@ set lows {}
 set deck [file join $root benches stability_banks.sp]
 if {[file exists $deck]} {
     set lines [split [read_text $deck] "\n"]
-    set start [lsearch -exact $lines "* judge every cell against its stored data"]
+    set start -1
+    foreach index [lsearch -all -exact $lines "* judge every cell against its stored data"] {
+        if {[string match "compose high_deep_*" [lindex $lines $index+1]]} {
+            set start $index
+        }
+    }
     if {$start >= 0} {
         set check [lrange $lines $start [lsearch -exact -start $start $lines "end"]]
     }
