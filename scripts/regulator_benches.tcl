@@ -232,9 +232,10 @@ proc stability_deck {title count} {
     # Newton started from a zero-bias guess fails at the nanoamp bias pin, at the footer's gate,
     # whose minimum-size driver it swings past its drain junction, and on the floating bitlines,
     # and the gmin stepping that follows drops the node sets and leaves cells at their metastable
-    # point. These nodes, VVSS and the mode pins are therefore set at their light-mode levels,
-    # and the bias pin near its diode voltage at 1 nA. The deep mode then converges directly
-    # from the same node sets, but the light mode does not from deep-mode node sets.
+    # point. VVSS and the mode pins therefore start at their light-mode levels, the bias pin near
+    # its diode voltage at 1 nA, the footer's gate at 0 V and the bitlines at the supply. The deep
+    # mode converges directly from the same node sets, but the light mode falls back to gmin
+    # stepping from deep-mode node sets, so the light mode runs first.
     lappend deck "* stored data, light-mode levels and the driven pins"
     lappend deck {*}[cells "" .nodeset {{vdd}} "" $count]
     lappend deck ".nodeset v(vvss)={vref_light} v(ibias)={vdd-0.3} v(xfooter.footer_gate)=0"
