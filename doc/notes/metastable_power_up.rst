@@ -24,4 +24,8 @@ Stability bench under mismatch
 
 Node sets on every cell node were not enough under mismatch. At sf, 1.08 V, 0 C one sample of 30 settled with a metastable cell and the array drawing 131 nA, and its phase margin (73 degrees) was measured on that load. With the resized regulator, light-mode operating points at ss and sf with best-case passives fell on a 13 uA crowbar state. Direct Newton had failed to converge at the 1 nA IBIAS pin, at the footer's gate in one tt sample and at a floating bitline in one sf sample, and gmin stepping then dropped the node sets.
 
-The bench now finds its operating point in two steps. A 1 us transient with every cell's high node held by ``.ic`` settles VVSS, the IBIAS pin, the footer gate and the bitlines, and the node sets are then moved to those values before the ``ac`` run, with 500 Newton iterations allowed. The bench prints the least split of every cell against the stored checkerboard and refuses a run below 0.9 times VDD less VVSS. In 120 mismatch samples at tt and sf, and at every corner of signoff/crossings.toml, no run was refused.
+The bench first found its operating point in two steps. A 1 us transient with every cell's high node held by ``.ic`` settled VVSS, the IBIAS pin, the footer gate and the bitlines, and the node sets were then moved to those values before each ``ac`` run, with 500 Newton iterations allowed. Each run read the deck three times, and the transient's own operating point fell back to gmin stepping at ss and at ss with best-case passives.
+
+The bench now starts both modes from one set of node sets at the light-mode levels: every cell's high node at the supply, VVSS at the light reference, DEEP low, the IBIAS pin 0.3 V below the supply, the footer gate at 0 V and the bitlines at the supply. The light-mode ``ac`` run converges directly from them. The deep mode is then set at the mode pin's source without a reset, and its operating point also converges directly from the same node sets, in about 34 Newton iterations each. The reverse order does not work, because a light-mode operating point started from deep-mode node sets falls back to gmin stepping. Node sets midway between the two levels and no node sets on the mode pins worked at tt, but one sf sample in six fell back to gmin stepping and left a cell off its data. The operating point is solved with reltol 1e-5, because at the default of 1e-3 it stopped up to 0.3 mV from its solution at VVSS, and up to 0.13 degrees of phase margin, depending on where Newton started.
+
+The bench prints the least split of every cell against the stored checkerboard and refuses a run below 0.9 times VDD less VVSS. In 6 mismatch samples at tt and at sf, 4 at ss with best-case passives, the five locked corners and seven corners of signoff/crossings.toml, no run was refused and none used gmin stepping.
