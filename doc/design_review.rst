@@ -125,7 +125,7 @@ The plan was reviewed twice before the circuits were drawn, each time by reading
    * - R15
      - The stability bench refused an operating point only when the array drew over 1,000 nA, so a mismatch sample at sf, 1.08 V, 0 C with one metastable cell (131 nA) gave a phase margin of 73 degrees, measured on the wrong load.
      - medium
-     - The bench prints the least split of every cell against the stored checkerboard and refuses a run below 0.9 times VDD less VVSS. Its operating point is found in two steps: a 1 us transient with every high node held by .ic, then node sets at the values that it settled to. Direct Newton had failed at the 1 nA IBIAS pin, the footer gate or a floating bitline, and gmin stepping then dropped the node sets, which left cells metastable. The checks read the operating point of the ac run itself.
+     - The bench prints the least split of every cell against the stored checkerboard and refuses a run below 0.9 times VDD less VVSS. Direct Newton had failed at the 1 nA IBIAS pin, the footer gate or a floating bitline, and gmin stepping then dropped the node sets, which left cells metastable. The operating points now start from node sets at the light-mode levels (every high node at the supply, VVSS at the light reference, the IBIAS pin 0.3 V below the supply, the footer gate at 0 V), and light mode is solved first, then deep mode after its pin's source is raised, so that both converge directly (doc/notes/metastable_power_up.rst). The checks read the operating point of each ac run itself.
      - stability bench with 30 mismatch samples at tt and sf (pm_deep_mismatch, pm_light_mismatch), stability_banks
    * - R18
      - signoff/crossings.toml ran five of the eight combinations of process and passives that the locked corners leave out (sf_wcs, fs_bcs and tt_wcs were missing), and the phase margin under mismatch and with four banks ran with typical passives only, although one bank has its least margin with best-case passives.
