@@ -201,7 +201,7 @@ Other runs are make targets as well:
 | `make sequencer_reset`, `make sequencer_bench`, `make sequencer_flow` | the sequencer's reset test and its bench around the macro model in Icarus, and its OpenROAD flow |
 | `make model-sweeps` | the model bench at every corner and at 0, 27, 50 and 70 C, then the model's currents against temperature in both modes and one second of deep retention at each corner, into build/model/sweeps/, and model/params/tt.txt (outside CI) |
 | `make datasheet` | doc/datasheet.md and its plots in doc/datasheet/, written by scripts/datasheet.tcl from the sign-off runs, the model sweeps and the layouts in build/ |
-| `make signoff` | `signoff run` on every configuration in signoff/, as CI does |
+| `make signoff` | `signoff run` on every configuration in signoff/, as CI does. On 8 cores or more, signoff/hushbank.toml runs on every core and the other configurations run one after another beside it on a quarter of the cores |
 
 CI (.ci/run) installs what it needs and starts `make retain` in a clone of its own, which starts from nothing, so that it runs beside the rest. It then builds everything from source, runs `make test` and `make rules`, then `make signoff`, and at the end waits for `make retain`, whose failure fails CI.
 
