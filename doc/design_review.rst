@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were drawn, each time by reading the requirement and the plan and working concrete cases by hand. No circuit was simulated in either review, so the estimates in the DR and SR cases are hand figures. The first cut of the macro, and later the macro as first signed off, were then reviewed by reading their netlists, benches and generators and by runs on copies of them, which gave the R cases. The table keeps each case that held, the fix that went into the design, and the bench or run that covers it. The figures that the benches produce are in the README's results table.
+The plan was reviewed twice before the circuits were drawn, each time by reading the requirement and the plan and working concrete cases by hand. No circuit was simulated in either review, so the estimates in the DR and SR cases are hand figures. The first cut of the macro, and later the macro as first signed off, were then reviewed by reading their netlists, benches and generators and by runs on copies of them, which gave the R cases, and so was the macro with the resized regulator (R16 to R19). The steps planned after it were reviewed by reading and hand arithmetic alone, which gave the N cases. The table keeps each case that held, the fix that went into the design, and the bench or run that covers it. The figures that the benches produce are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,16 @@ The plan was reviewed twice before the circuits were drawn, each time by reading
      - medium
      - The bench prints the least split of every cell against the stored checkerboard and refuses a run below 0.9 times VDD less VVSS. Direct Newton had failed at the 1 nA IBIAS pin, the footer gate or a floating bitline, and gmin stepping then dropped the node sets, which left cells metastable. The operating points now start from node sets at the light-mode levels (every high node at the supply, VVSS at the light reference, the IBIAS pin 0.3 V below the supply, the footer gate at 0 V), and light mode is solved first, then deep mode after its pin's source is raised, so that both converge directly (doc/notes/metastable_power_up.rst). The checks read the operating point of each ac run itself.
      - stability bench with 30 mismatch samples at tt and sf (pm_deep_mismatch, pm_light_mismatch), stability_banks
+   * - R16
+     - The bias stretch row was judged out of reach with four banks on one VVSS, which no row of the specification asks for. With only the bleed at 5 nA the schematic regulator draws 8.2 nA at tt and keeps 56.6 to 61.6 degrees of phase margin with one bank.
+     - medium
+     - Not fixed yet. The bleed is to be sized for one bank, with the bias kept independent of the bank count (N4). bias_stretch_out_of_reach stays in signoff/pending.
+     - none yet
+   * - R17
+     - The array's wire loads assume the thin-oxide cell pitch of 2.2 x 1.6 um, which the thick-oxide pull-ups no longer fit, so the wordline, bitline and VVSS loads are low by at least 28%.
+     - low
+     - Not fixed yet. The bitcell is to be drawn and tiled, and the loads taken from its extraction. Listed in signoff/pending.
+     - none yet
    * - R18
      - signoff/crossings.toml ran five of the eight combinations of process and passives that the locked corners leave out (sf_wcs, fs_bcs and tt_wcs were missing), and the phase margin under mismatch and with four banks ran with typical passives only, although one bank has its least margin with best-case passives.
      - low
@@ -142,3 +152,23 @@ The plan was reviewed twice before the circuits were drawn, each time by reading
      - medium
      - The benches are cut without dropping a corner, sample or row (doc/notes/ci_run_time.rst). ci_run_time stays in signoff/pending with the core-minutes of each CI run until the simulations reach 200 core-minutes.
      - the README's run-time table, from a CI run on a clean clone
+   * - N1
+     - After a shutdown with the regulator's bias branch off, the bias line takes 40 to 70 us to return with one bank, so a retention entered as soon as READY rises settles late.
+     - high
+     - Not fixed yet. Shutdown is not built, and the fix (the master diode kept running, or a bias-ready count) goes in with it.
+     - none yet
+   * - N2
+     - A shutdown bench cannot wait 15 to 20 ms for VVSS to float up at ss, 0 C, and at ff the matched cells collapse to their metastable point.
+     - high
+     - Not fixed yet. The wake and in-rush benches of shutdown are to start from a DC solution of the shutdown state on a mismatch sample.
+     - none yet
+   * - N3
+     - The clamp is a diode-connected device with no control, so it cannot be opened in shutdown and holds VVSS near 0.6 V at ff.
+     - medium
+     - Not fixed yet. A thick-oxide switch in series with the clamp goes in with shutdown.
+     - none yet
+   * - N4
+     - A bleed leg per bank would take the bias of four banks to about 23 nA at tt, over the specification's 20 nA.
+     - medium
+     - Not fixed yet. The bias is to stay independent of the bank count when the bleed is sized for one bank (R16).
+     - none yet
