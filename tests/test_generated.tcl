@@ -213,23 +213,28 @@ proc cell_check {name moved {dropped ""}} {
     return [run_command ngspice -b $path]
 }
 
-# Check the least split and the verdict against a known answer
-proc expect_split {name moved expected refused} {
-    set result [cell_check $name $moved]
+# Check a cell check's printed least split and its verdict against a known answer
+proc expect_verdict {name result figure_name refusal expected refused} {
     lassign $result code output
-    set value [figure $output least_split_deep_mv]
-    set error [regexp {Error: a cell is off its stored data} $output]
+    set value [figure $output $figure_name]
+    set error [regexp $refusal $output]
     if {$code != 0} {
         miss $name "ngspice exit code $code: [string trim $output]"
     } elseif {![string is double -strict $value]} {
-        miss $name "no least_split_deep_mv printed: [string trim $output]"
+        miss $name "no $figure_name printed: [string trim $output]"
     } elseif {abs($value - $expected) > 0.5} {
-        miss $name "least_split_deep_mv = $value, expected $expected"
+        miss $name "$figure_name = $value, expected $expected"
     } elseif {$error != $refused} {
         miss $name [expr {$refused ? "the cell was not refused" : "a cell at its data was refused"}]
     } else {
         pass $name
     }
+}
+
+# Check the least split and the verdict at the operating point
+proc expect_split {name moved expected refused} {
+    expect_verdict $name [cell_check $name $moved] least_split_deep_mv \
+        {Error: a cell is off its stored data} $expected $refused
 }
 
 if {[llength $highs] != 258 || [llength $lows] != 258} {
@@ -310,20 +315,8 @@ proc final_check {name moved} {
 
 # Check the least split at the last point and the verdict against a known answer
 proc expect_final {name moved expected refused} {
-    lassign [final_check $name $moved] code output
-    set value [figure $output least_split_deep_a_mv]
-    set error [regexp {Error: a cell is off its stored data in copy a} $output]
-    if {$code != 0} {
-        miss $name "ngspice exit code $code: [string trim $output]"
-    } elseif {![string is double -strict $value]} {
-        miss $name "no least_split_deep_a_mv printed: [string trim $output]"
-    } elseif {abs($value - $expected) > 0.5} {
-        miss $name "least_split_deep_a_mv = $value, expected $expected"
-    } elseif {$error != $refused} {
-        miss $name [expr {$refused ? "the cell was not refused" : "a cell at its data was refused"}]
-    } else {
-        pass $name
-    }
+    expect_verdict $name [final_check $name $moved] least_split_deep_a_mv \
+        {Error: a cell is off its stored data in copy a} $expected $refused
 }
 
 if {[llength $final_highs] != 258 || [llength $final_lows] != 258} {
