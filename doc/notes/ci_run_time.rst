@@ -73,11 +73,20 @@ Each change was measured on single runs at one corner, one or two runs at a time
    * - Retention: the checkerboard and its inverse are retained in separate runs (retain_deep and retain_deep_inverse, retain_light and retain_light_inverse), with the project's own rows holding the inverse to the locked limits
      - one run of 80 clock edges, 9 to 10 minutes of one core alone at tt
      - two runs of 40 edges each. retain_deep_inverse at ss took 7.3 minutes with five other runs on the machine
-STABILITY_ROW
+   * - Stability: both modes start from one set of node sets at the light-mode levels, light mode is solved first and deep mode after its pin's source is raised, with no held transient and no reset, and the operating point is solved with reltol 1e-5 (doc/notes/metastable_power_up.rst)
+     - 14 s at tt alone, 48 s at ss and 39 to 50 s at ss with best-case passives (gmin stepping in the held transient), 498 s for four full banks at ss with best-case passives
+     - 7 s at tt alone, 8 s at ss, 14 s for 4 samples at ss with best-case passives, 8 to 12 s for the lumped four banks
+   * - make signoff runs signoff/hushbank.toml on every core and the other configurations one after another beside it on a quarter of the cores
+     - the configurations in turn, each configuration's last runs leaving cores idle
+     - the three smaller configurations finished 26 minutes into the sign-off, beside the macro's
 
 The attempts that did not work are in doc/notes/retain_run_time.rst (retention and leakage) and in the notes named above.
 
 Status
 ------
 
-STATUS
+The CI run of commit 25cb43e on a clean clone, on an 8-core machine that ran nothing else, took 50 minutes and ended SIGNOFF PASS on all four configurations. Its simulations took about 422 core-minutes (400 in the sign-off, 22 in ``make retain``), and its longest run 11.9 minutes, 40% of the 30-minute time-out. The README's run-time table gives every bench.
+
+The hold margin rose by up to 7 mV on the same samples, because the old 0.02 V sweep read it low (doc/notes/hold_sweep_grid.rst), and the light-mode phase margin moved by up to 0.13 degrees at ss, because the old operating point stopped short of its solution at the default reltol. No other figure moved by more than its resolution.
+
+The retention runs take 179 of the 422 core-minutes, and their clock edges set their cost. The leakage bench could start from the stored data set by ``.ic`` instead of 16 writes, which cut its run from 433 s to 186 s at tt, but the active-state currents moved by 0.9% at tt and VDDD by 2.4% at ff, and the cause is not known yet, so the bench still writes its data. ci_run_time stays in signoff/pending until the simulations reach 200 core-minutes.

@@ -172,3 +172,9 @@ Status
 ------
 
 The profile leaves no single large cost. The 80 clock edges take 88% of the run, at about 33 points and 170 Newton iterations an edge, and the tolerances that would lengthen the steps (``trtol``, ``chgtol``, ``method=trap``) either stop the run at ss or save under 10%. ``noopiter`` saves about 15 s a run at tt. The retention runs therefore still take about 9 to 10 minutes of one core alone at tt, against the 5 minutes aimed at.
+
+Separate runs for each pattern
+------------------------------
+
+Each retention bench now writes, retains and reads back one pattern: retain_deep and retain_light the checkerboard, retain_deep_inverse and retain_light_inverse its inverse. The locked rows read the checkerboard's runs and the project's own rows hold the inverse's runs to the same limits. Each run has 40 clock edges instead of 80 and one 210 us hold. retain_deep_inverse at ss took 7.3 minutes and retain_light at tt 7.0 minutes, each with one or two other runs on the machine, and the same figures as before (settle_us 77.03 us at ss, 24.33 us at tt, no bit read wrong). In the CI run of 25cb43e the twenty runs took 6.6 to 11.6 minutes each, at most 39% of their time-out, and 179 core-minutes in all, so the split meets the half time-out but not the core-minute budget.
+

@@ -27,11 +27,11 @@ Hushbank is a 256-bit six-transistor SRAM macro (16 words of 16 bits) on IHP SG1
 
 ## Results
 
-Every figure below comes from the `signoff run` of CI on 8 cores, on a clean clone. The regulator and the footer with its clamp are drawn, and every bench of the macro simulates them from their extracted layouts (capacitance only). The cells, columns, sense amplifiers and kit cells are simulated from their schematics, with estimated wire loads. signoff's table calls these rows "met on the schematic" because the configuration is of kind models. Worst means the worst corner of the row.
+Every figure below comes from the `signoff run` of CI on 8 cores, on a clean clone of commit 25cb43e. The regulator and the footer with its clamp are drawn, and every bench of the macro simulates them from their extracted layouts (capacitance only). The cells, columns, sense amplifiers and kit cells are simulated from their schematics, with estimated wire loads. signoff's table calls these rows "met on the schematic" because the configuration is of kind models. Worst means the worst corner of the row.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| bits read wrong after deep and light retention | 0 | 0 in both modes | all five |
+| bits read wrong after deep and light retention, checkerboard | 0 | 0 in both modes | all five |
 | VVSS settled within 15 mV, from RET rising, deep | 200 us | 77.0 us | ss (worst) |
 | VVSS settled within 15 mV, from RET rising, light | 200 us | 29.2 us | ss (worst) |
 | VVSS settled, deep and light, typical | 200 us | 69.4 us and 24.3 us | tt |
@@ -40,7 +40,7 @@ Every figure below comes from the `signoff run` of CI on 8 cores, on a clean clo
 | light-mode array current, share of unassisted | 60% | 23.9% (40.3 nA) | ff |
 | deep-mode array current plus regulator bias | 80% | 20.2% | ff |
 | regulator bias | 20 nA | 14.2 nA | tt |
-| deep hold margin, mean minus 3 sigma of 30 samples | 60 mV | 187 mV | fs, 0 C (worst) |
+| deep hold margin, mean minus 3 sigma of 30 samples | 60 mV | 189 mV | fs, 0 C (worst) |
 | regulator phase margin, deep and light, array as load | 45 degrees | 68.4 and 68.7 degrees | tt and sf (worst) |
 | regulator start-up, deep and light | 200 us | 102 us and 150 us | ss (worst) |
 | wake from deep retention to valid read data | 200 ns | 109 ns | ss |
@@ -48,10 +48,14 @@ Every figure below comes from the `signoff run` of CI on 8 cores, on a clean clo
 | sequencer bench around the model, failed checks | 0 | 0 | once |
 | sequencer setup and hold slack, routed, 5% derate | 0 ns | 8.04 ns and 0.118 ns | own slow and fast corners |
 
+The checkerboard and its inverse are retained in separate runs, so that no run of a corner takes much over half of its time-out. The locked retention rows, whose wording names both patterns, read the checkerboard's runs, and the project's own rows below hold the inverse's runs to the same limits at every corner. Both patterns are written, retained and read back at every corner in every CI run.
+
 The project's own rows in the same run:
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
+| bits read wrong after deep and light retention, inverse checkerboard | 0 | 0 in both modes | all five |
+| VVSS settled within 15 mV, from RET rising, inverse checkerboard, deep and light | 200 us | 77.0 us and 29.2 us | ss (worst) |
 | VVSS less its reference, deep, mean and 3 sigma of 30 samples | within 15 mV | -9.6 mV | ff, 70 C (worst) |
 | VVSS less its reference, light, mean and 3 sigma of 30 samples | within 15 mV | -8.6 mV | sf, 0 C (worst) |
 | read margin of a mismatched cell, mean minus 3 sigma | 30 mV | 65.3 mV | ff, 70 C (worst) |
@@ -74,15 +78,16 @@ The corners that the locked file leaves out are judged in signoff/crossings.toml
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| phase margin, deep and light, each process against the other passives | 45 degrees | 66.7 and 67.0 degrees | tt and sf with best-case passives (worst) |
-| phase margin, deep and light, at the range crossings | 45 degrees | 67.4 and 67.9 degrees | ff, 1.32 V, 0 C and ss with best-case passives (worst) |
-| phase margin, deep and light, four banks on one VVSS | 45 degrees | 51.7 and 52.3 degrees | sf (worst) |
+| phase margin, deep and light, each process against the other passives (eight combinations) | 45 degrees | 66.7 and 67.0 degrees | tt and sf with best-case passives (worst) |
+| phase margin under mismatch with best-case passives, deep and light, mean minus 3 sigma of 30 samples | 45 degrees | 62.5 and 62.7 degrees | sf with best-case passives (worst of sf and ss) |
+| phase margin, deep and light, at the range crossings | 45 degrees | 67.4 and 67.8 degrees | ff, 1.32 V, 0 C and ss with best-case passives (worst) |
+| phase margin, deep and light, four banks on one VVSS | 45 degrees | 49.4 and 49.8 degrees | sf with best-case passives (worst of seven corners) |
 | start-up of four banks, deep and light | 200 us | 111 us and 158 us | tt and ss (worst) |
 | start-up level error of four banks, deep and light | 15 mV | 1.1 mV and 1.0 mV | tt and ss (worst) |
 | footer on-resistance and off current at the range crossings | 60 ohm and 10 nA | 45.4 ohm and 1.30 nA | ss with best-case passives, and ff at 1.08 V, 70 C (worst) |
 | regulator bias at tt, 0 C | 20 nA | 14.2 nA | tt, 0 C |
 
-`make rules` finds no LU.b violation and no metal space violation in either layout. Four planted faults are caught: the regulator's reference select wired to the wrong levels (startup_level_deep, 201 mV), RETAINED raised an edge before the footer opens (sequencer_bench, 23 failed checks), the bitcell pull-ups placed as thin-oxide devices at minimum size (deep_current 34.6% on the transistors and model_deep_share 35.9% on the model), and the footer's gate via left out (LVS of hb_footer). The deep-mode stretch row is met with thick-oxide pull-ups (11.5% against 15%). The bias stretch row is not (14.2 nA against 10 nA), because the four-bank phase margin and the start-up from the clamp level hold the bleed near 11 nA. doc/notes/stretch_rows.rst records the estimate and three attempts, and signoff/pending lists it. doc/crossings.rst gives every row of both crossing configurations. doc/datasheet.md gives every row at every corner with its margin, the supply currents and the model's currents against temperature. It was written from the CI run above and from `make model-sweeps`.
+`make rules` finds no LU.b violation and no metal space violation in either layout. Four planted faults are caught: the regulator's reference select wired to the wrong levels (startup_level_deep, 201 mV), RETAINED raised an edge before the footer opens (sequencer_bench, 23 failed checks), the bitcell pull-ups placed as thin-oxide devices at minimum size (deep_current 34.6% on the transistors and model_deep_share 35.9% on the model), and the footer's gate via left out (LVS of hb_footer). The deep-mode stretch row is met with thick-oxide pull-ups (11.5% against 15%). The bias stretch row is not (14.2 nA against 10 nA), because the four-bank phase margin and the start-up from the clamp level hold the bleed near 11 nA. doc/notes/stretch_rows.rst records the estimate and three attempts, and signoff/pending lists it. The four banks are one bank in full and the three beside it as a lumped transistor load, which gives the same phase margin within 0.01 degree and the same start-up within 0.1 us as four full banks at tt (doc/notes/four_bank_time_out.rst). Four banks at sf with best-case passives keep 4.4 degrees of phase margin over the limit, the least of any row of the regulator. doc/crossings.rst gives every row of both crossing configurations, with each row's figure at every corner. doc/datasheet.md gives every row at every corner with its margin, the supply currents and the model's currents against temperature. It was written from the CI run above and from `make model-sweeps`.
 
 The access bench also prints the bitline split when SAE fires (1002 mV at ss) and the VVSS bounce during the read (17 mV at ss, budget 30 mV). The leakage bench prints the current of every supply and the bitline drift over its averaging window (under 1 mV in both modes at ff and tt).
 
@@ -106,26 +111,31 @@ At ff the regulator saves far more than it costs. At tt and at 0 C the array lea
 
 ### Run times
 
-Times are the wall-clock time of each run in that CI run, read from its run folders. Eight runs shared the eight cores, and for its first hour three more runs of `make crossings` shared them too, so these figures are inflated. One ngspice run uses one thread.
+Times are the wall-clock time of each run in the CI run of commit 25cb43e on a clean clone, read from its run folders, on an 8-core machine that ran nothing else. `make signoff` ran signoff/hushbank.toml on 8 cores and, beside it, signoff/crossings.toml, hb_footer.toml and hb_regulator.toml in turn on 2 cores, while `make retain` ran in its own clone. For the first 21 minutes eleven runs therefore shared the eight cores, which is why the first retention runs (the checkerboard's) took longer than the later ones (the inverse's). One ngspice run uses one thread.
 
-| Bench | Runs | Time per run | Core-minutes |
-|---|---|---|---|
-| hold | 300 | 17 to 36 s | 115 |
-| startup_banks | 5 | 13.7 to 18.1 min | 82 |
-| retain_deep | 5 | 15.4 to 17.2 min | 81 |
-| retain_light | 5 | 13.9 to 17.0 min | 77 |
-| sense_offset | 150 | 13 to 29 s | 44 |
-| leakage | 3 | 8.1 to 8.3 min | 25 |
-| stability_banks | 5 | 2.3 to 10.6 min | 21 |
-| stability | 75 | 13 to 55 s | 23 |
-| planted faults | 8 | 1 s to 4 min | 16 |
-| model | 5 | 3.0 to 3.3 min | 16 |
-| make retain, before the build | 1 | 10.7 min | 11 |
-| startup | 5 | 87 to 111 s | 8 |
-| wake, access | 2 | 3.4 and 1.8 min | 5 |
-| footer_switch, regulator_loop, sequencer_flow, sequencer_reset, sequencer_bench | 20 | under 1 min | 1 |
+| Configuration | Bench | Runs | Time per run | Core-minutes |
+|---|---|---|---|---|
+| hushbank | hold | 300 | 11 to 33 s | 81.7 |
+| hushbank | retain_deep | 5 | 10.5 to 11.0 min | 53.8 |
+| hushbank | retain_light | 5 | 9.6 to 11.6 min | 53.2 |
+| hushbank | retain_deep_inverse | 5 | 7.1 to 7.7 min | 36.6 |
+| hushbank | retain_light_inverse | 5 | 6.6 to 7.4 min | 35.3 |
+| hushbank | sense_offset | 150 | 7 to 22 s | 27.0 |
+| hushbank | leakage | 2 | 9.2 and 9.4 min | 18.6 |
+| hushbank | planted faults (leakage, model, startup at five corners, sequencer_bench) | 8 | 1 s to 6.7 min | 18.3 |
+| hushbank | model | 5 | 2.4 to 2.6 min | 12.3 |
+| hushbank | stability | 65 | 6 to 8 s | 7.8 |
+| hushbank | startup | 5 | 1.4 to 1.7 min | 7.5 |
+| hushbank | wake, access | 2 | 2.5 and 2.4 min | 4.9 |
+| hushbank | sequencer_flow, sequencer_bench, sequencer_reset | 3 | under 1 min | 0.9 |
+| crossings | startup_banks | 7 | 2.2 to 3.3 min | 19.0 |
+| crossings | stability | 73 | 7 to 21 s | 14.6 |
+| crossings | leakage | 1 | 7.2 min | 7.2 |
+| crossings | stability_banks | 7 | 8 to 12 s | 1.2 |
+| crossings, hb_footer, hb_regulator | footer_switch, regulator_loop and the footer's fault | 18 | under 10 s | 0.6 |
+| make retain | retain_deep and retain_deep_inverse at tt | 2 | 11.9 and 9.8 min | 21.7 |
 
-The simulations took about 525 core-minutes and the whole CI run 90 minutes. The total is over the 200 core-minutes that let CI land on a 2-core machine, and stands in signoff/pending. doc/notes/retain_run_time.rst records what was tried.
+The whole CI run took 50 minutes, the sign-off 49.5 of them (hushbank 43 minutes of rows and 7 of planted faults), and the simulations about 422 core-minutes: 400 in the sign-off and 22 in `make retain`. The longest run took 11.9 minutes, 40% of its 30-minute time-out. The total is still over the 200 core-minutes that let CI finish within its time on a 2-core machine, so ci_run_time stands in signoff/pending with it. doc/notes/ci_run_time.rst records each change and what it saved, and doc/notes/retain_run_time.rst what was tried on the retention runs.
 
 ## Pins
 
