@@ -542,7 +542,8 @@ proc settle_window {path start stop lead} {
 # Find RET rising and the end of the first window of a retention run
 proc retention_times {command_path deck_path} {
     set command [slurp $command_path "post command of the retention run"]
-    if {![regexp {settle\.tcl\s+settle_us\s+\S*settle0\.txt\s+(\S+)} $command -> start] || ![is_number $start]} {
+    # The start may be the last word of the quoted command, so the closing quote is left out
+    if {![regexp {settle\.tcl\s+settle_us\s+\S*settle0\.txt\s+([^\s']+)} $command -> start] || ![is_number $start]} {
         fail "$command_path does not give the start of settle0.txt"
     }
     set deck [slurp $deck_path "deck of the retention run"]

@@ -150,6 +150,8 @@ expect_failure datasheet_leakage_no_file [run_script datasheet.tcl leakage [case
 set times [run_script datasheet.tcl times [case datasheet_post.cmd] [case datasheet_deck.sp]]
 expect_value datasheet_times_start $times start_s 3.23e-7 1e-12
 expect_value datasheet_times_stop $times stop_s 2.10323e-4 1e-12
+set times [run_script datasheet.tcl times [case datasheet_post_single.cmd] [case datasheet_deck.sp]]
+expect_value datasheet_times_start_single $times start_s 3.23e-7 1e-12
 expect_failure datasheet_times_no_start [run_script datasheet.tcl times [case datasheet_post_no_start.cmd] \
     [case datasheet_deck.sp]] "does not give the start of settle0.txt"
 expect_failure datasheet_times_no_window [run_script datasheet.tcl times [case datasheet_post.cmd] \

@@ -1,6 +1,6 @@
 # Hushbank datasheet
 
-Written by scripts/datasheet.tcl from the sign-off runs hushbank (PASS), hb_footer (PASS), hb_regulator (PASS) and crossings (PASS) of signoff 1.6c in /tmp/ci/hushbank/build/signoff, the model sweeps in build/model/sweeps and the layouts in build/layout.
+Written by scripts/datasheet.tcl from the sign-off runs hushbank (PASS), hb_footer (PASS), hb_regulator (PASS) and crossings (PASS) of signoff 1.6c in /tmp/ci/hushbank/build/signoff, the model sweeps in build/model/sweeps and the layouts in /tmp/ci/hushbank/build/layout.
 
 Hushbank is a 256-bit six-transistor SRAM macro, 16 words of 16 bits, on IHP SG13G2 for the always-on domain of a wearable chip. It keeps its data through long sleeps at a fraction of its standby current. When you request retention, a footer switch releases the array's virtual ground (VVSS), a nanoamp regulator holds VVSS at a light (0.20 V) or a deep (0.40 V) level taken from the chip's always-on reference, and the precharge devices let the bitlines float. The raised VVSS back-biases the NMOS devices of every cell and lowers their drain voltage, so the cells leak far less while the data is kept.
 
@@ -81,11 +81,11 @@ The tables give, for every row, the worst figure at each corner with its margin 
 | deep_current_stretch: deep-mode array current as a share of the unassisted standby current (stretch) | at most 15 | % |  |  | 11.5 (+3.49) |  |  | ff | met on the schematic (stretch) |
 | bias: regulator bias current, the OTA and the sink's bleed, in retention | at most 20 | nA | 14.2 (+5.78) |  |  |  |  | tt | met on the schematic |
 | bias_stretch: regulator bias current, the OTA and the sink's bleed, in retention (stretch) | at most 10 | nA | 14.2 (-4.22) |  |  |  |  | tt | missed on the schematic (stretch) |
-| hold_margin: deep-mode hold static noise margin, cell and regulator offset drawn together, mean minus three sigma | at least 60 | mV | 275 (+215) | 232 (+172) | 309 (+249) | 263 (+203) | 187 (+127) | fs, 0 C | met on the schematic |
+| hold_margin: deep-mode hold static noise margin, cell and regulator offset drawn together, mean minus three sigma | at least 60 | mV | 282 (+222) | 234 (+174) | 310 (+250) | 266 (+206) | 189 (+129) | fs, 0 C | met on the schematic |
 | pm_deep: regulator loop phase margin in deep mode, with the array's leakage as load | at least 45 | deg | 68.4 (+23.4) | 71.2 (+26.2) | 78.2 (+33.2) | 68.6 (+23.6) | 74.4 (+29.4) | tt | met on the schematic |
-| pm_light: regulator loop phase margin in light mode, with the array's leakage as load | at least 45 | deg | 69.4 (+24.4) | 71 (+26) | 80.3 (+35.3) | 68.7 (+23.7) | 77.2 (+32.2) | sf | met on the schematic |
-| startup_deep: regulator start-up in deep mode: time until the virtual ground stays within 15 mV of its level | at most 200 | us | 89.1 (+111) | 102 (+98.2) | 70.9 (+129) | 92.7 (+107) | 91.9 (+108) | ss | met on the schematic |
-| startup_light: regulator start-up in light mode: time until the virtual ground stays within 15 mV of its level | at most 200 | us | 131 (+69.3) | 150 (+49.6) | 82.8 (+117) | 132 (+67.6) | 94.7 (+105) | ss | met on the schematic |
+| pm_light: regulator loop phase margin in light mode, with the array's leakage as load | at least 45 | deg | 69.4 (+24.4) | 70.9 (+25.9) | 80.3 (+35.3) | 68.7 (+23.7) | 77.2 (+32.2) | sf | met on the schematic |
+| startup_deep: regulator start-up in deep mode: time until the virtual ground stays within 15 mV of its level | at most 200 | us | 89.2 (+111) | 102 (+98) | 70.9 (+129) | 92.9 (+107) | 92 (+108) | ss | met on the schematic |
+| startup_light: regulator start-up in light mode: time until the virtual ground stays within 15 mV of its level | at most 200 | us | 131 (+69.2) | 151 (+49.4) | 82.8 (+117) | 133 (+67.4) | 94.7 (+105) | ss | met on the schematic |
 | wake: from the retention request's release to the first valid read data, deep mode | at most 200 | ns |  | 109 (+91) |  |  |  | ss | met on the schematic |
 | model_deep_current: deep-mode array current of the real-number model against the transistors | at most 20 | % | 0.625 (+19.4) | 0.316 (+19.7) | 0.069 (+19.9) | 1.05 (+18.9) | 0.04 (+20) | sf | met on the schematic |
 | sequencer_bench: self-checking sequencer bench around the macro model: failed checks | at most 0 |  | 0 (0) |  |  |  |  | tt | met |
@@ -98,13 +98,17 @@ The tables give, for every row, the worst figure at each corner with its margin 
 
 | Row | Limit | Unit | tt | ss | ff | sf | fs | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|
+| retain_deep_inverse: deep mode: inverse checkerboard written, retained, read back; bits read wrong | at most 0 | bits | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | tt | met on the schematic |
+| retain_light_inverse: light mode: inverse checkerboard written, retained, read back; bits read wrong | at most 0 | bits | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | tt | met on the schematic |
+| settle_deep_inverse: deep mode, inverse checkerboard: time from entry until the virtual ground stays within 15 mV of its level | at most 200 | us | 69.4 (+131) | 77 (+123) | 63.4 (+137) | 66.7 (+133) | 70.8 (+129) | ss | met on the schematic |
+| settle_light_inverse: light mode, inverse checkerboard: time from entry until the virtual ground stays within 15 mV of its level | at most 200 | us | 24.3 (+176) | 29.2 (+171) | 16.4 (+184) | 24.1 (+176) | 20.7 (+179) | ss | met on the schematic |
 | sense_offset_sigma: input-referred offset of the sense amplifier, one sigma over mismatch samples | at most 40 | mV | 14.7 (+25.3) | 14.4 (+25.6) | 15.8 (+24.2) | 15.7 (+24.3) | 14.3 (+25.7) | ff | met on the schematic |
 | sense_margin: bitline split of one mismatched cell at SAE, less the magnitude of the sense amplifier offset, in every sample | at least 100 | mV | 432 (+332) | 297 (+197) | 537 (+437) | 283 (+183) | 425 (+325) | sf, sample 22 | met on the schematic |
-| offset_deep: deep-mode VVSS less its reference under mismatch, mean plus and minus three sigma | at least -15, at most 15 | mV | -8.98 (+6.02) | -9.03 (+5.97) | -9.62 (+5.38) | -8.86 (+6.14) | -9.36 (+5.64) | ff, 70 C | met on the schematic |
-| offset_light: light-mode VVSS less its reference under mismatch, mean plus and minus three sigma | at least -15, at most 15 | mV | -8.46 (+6.54) | -8.57 (+6.43) | -8.36 (+6.64) | -8.62 (+6.38) | -8.41 (+6.59) | sf, 0 C | met on the schematic |
-| read_margin: read static noise margin of a mismatched cell, wordline high and bitlines at VDD, mean less three sigma | at least 30 | mV | 108 (+77.7) | 135 (+105) | 65.3 (+35.3) | 133 (+103) | 74 (+44) | ff, 70 C | met on the schematic |
+| offset_deep: deep-mode VVSS less its reference under mismatch, mean plus and minus three sigma | at least -15, at most 15 | mV | -8.99 (+6.01) | -9.07 (+5.93) | -9.62 (+5.38) | -8.88 (+6.12) | -9.38 (+5.62) | ff, 70 C | met on the schematic |
+| offset_light: light-mode VVSS less its reference under mismatch, mean plus and minus three sigma | at least -15, at most 15 | mV | -8.48 (+6.52) | -8.63 (+6.37) | -8.41 (+6.59) | -8.65 (+6.35) | -8.38 (+6.62) | sf, 0 C | met on the schematic |
+| read_margin: read static noise margin of a mismatched cell, wordline high and bitlines at VDD, mean less three sigma | at least 30 | mV | 108 (+77.8) | 135 (+105) | 65.4 (+35.4) | 134 (+104) | 74.1 (+44.1) | ff, 70 C | met on the schematic |
 | model_deep_share: deep-mode array current as a share of unassisted, from the real-number model | at most 30 | % |  |  | 12.2 (+17.8) |  |  | ff | met on the schematic |
-| startup_level_deep: deep mode: the larger distance of the two start-up copies from their reference over the last 20 us | at most 15 | mV | 1.2 (+13.8) | 1.03 (+14) | 2.62 (+12.4) | 0.992 (+14) | 2.17 (+12.8) | ff | met on the schematic |
+| startup_level_deep: deep mode: the larger distance of the two start-up copies from their reference over the last 20 us | at most 15 | mV | 1.2 (+13.8) | 1.02 (+14) | 2.62 (+12.4) | 0.992 (+14) | 2.17 (+12.8) | ff | met on the schematic |
 | startup_level_light: light mode: the larger distance of the two start-up copies from their reference over the last 20 us | at most 15 | mV | 0.941 (+14.1) | 0.874 (+14.1) | 0.984 (+14) | 0.925 (+14.1) | 1.08 (+13.9) | fs | met on the schematic |
 | pm_deep_mismatch: regulator loop phase margin in deep mode, with the array's leakage as load, under mismatch, mean less three sigma | at least 45 | deg | 64.8 (+19.8) |  |  | 64.5 (+19.5) |  | sf | met on the schematic |
 | pm_light_mismatch: regulator loop phase margin in light mode, with the array's leakage as load, under mismatch, mean less three sigma | at least 45 | deg | 65.9 (+20.9) |  |  | 64.7 (+19.7) |  | sf | met on the schematic |
@@ -145,6 +149,9 @@ The configuration crossings holds the project's own rows at corners that the mac
 | ss_bcs | slow | 1.08 V | 0 C | bcs (worst case for leakage) |
 | ff_wcs | fast | 1.32 V | 70 C | wcs (worst case for speed) |
 | fs_wcs | fast NMOS, slow PMOS | 1.08 V | 70 C | wcs (worst case for speed) |
+| sf_wcs | slow NMOS, fast PMOS | 1.08 V | 0 C | wcs (worst case for speed) |
+| fs_bcs | fast NMOS, slow PMOS | 1.08 V | 70 C | bcs (worst case for leakage) |
+| tt_wcs | typical | 1.20 V | 27 C | wcs (worst case for speed) |
 | tt_0c | typical | 1.20 V | 0 C | typical |
 | ss_1v32_70c | slow | 1.32 V | 70 C | wcs (worst case for speed) |
 | ff_1v08_70c | fast | 1.08 V | 70 C | bcs (worst case for leakage) |
@@ -152,30 +159,37 @@ The configuration crossings holds the project's own rows at corners that the mac
 | sf_1v32_0c | slow NMOS, fast PMOS | 1.32 V | 0 C | typical |
 | fs_1v32_70c | fast NMOS, slow PMOS | 1.32 V | 70 C | typical |
 
-Rows at sf_bcs, tt_bcs, ss_bcs, ff_wcs and fs_wcs:
+Rows at sf_bcs, sf_wcs, tt_bcs, tt_wcs, ss_bcs, ff_wcs, fs_bcs and fs_wcs:
 
-| Row | Limit | Unit | sf_bcs | tt_bcs | ss_bcs | ff_wcs | fs_wcs | Worst at | Status |
-|---|---|---|---|---|---|---|---|---|---|
-| pm_deep_passives: deep-mode phase margin, array as load, process against the other passives | at least 45 | deg | 66.8 (+21.8) | 66.7 (+21.7) | 68.2 (+23.2) | 80.1 (+35.1) | 75.5 (+30.5) | tt_bcs | met on the schematic |
-| pm_light_passives: light-mode phase margin, array as load, process against the other passives | at least 45 | deg | 67 (+22) | 67.8 (+22.8) | 67.9 (+22.9) | 81.9 (+36.9) | 78.2 (+33.2) | sf_bcs | met on the schematic |
+| Row | Limit | Unit | sf_bcs | sf_wcs | tt_bcs | tt_wcs | ss_bcs | ff_wcs | fs_bcs | fs_wcs | Worst at | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pm_deep_passives: deep-mode phase margin, array as load, process against the other passives | at least 45 | deg | 66.8 (+21.8) | 70 (+25) | 66.7 (+21.7) | 69.9 (+24.9) | 68.2 (+23.2) | 80.1 (+35.1) | 73.1 (+28.1) | 75.5 (+30.5) | tt_bcs | met on the schematic |
+| pm_light_passives: light-mode phase margin, array as load, process against the other passives | at least 45 | deg | 67 (+22) | 70.1 (+25.1) | 67.8 (+22.8) | 70.8 (+25.8) | 67.8 (+22.8) | 81.9 (+36.9) | 76.1 (+31.1) | 78.2 (+33.2) | sf_bcs | met on the schematic |
 
-Rows at the corners of the macro:
+Rows at sf_bcs and ss_bcs:
 
-| Row | Limit | Unit | tt | ss | ff | sf | fs | Worst at | Status |
-|---|---|---|---|---|---|---|---|---|---|
-| pm_deep_banks: deep-mode phase margin, four banks on one VVSS as load | at least 45 | deg | 53.5 (+8.47) | 55.9 (+10.9) | 77.8 (+32.8) | 51.7 (+6.74) | 71.4 (+26.4) | sf | met on the schematic |
-| pm_light_banks: light-mode phase margin, four banks on one VVSS as load | at least 45 | deg | 58.1 (+13.1) | 55.4 (+10.4) | 80.8 (+35.8) | 52.3 (+7.25) | 77.4 (+32.4) | sf | met on the schematic |
-| startup_banks_deep: deep-mode start-up of four banks on one VVSS: time until VVSS stays within 15 mV of its level | at most 200 | us | 111 (+88.6) | 110 (+89.8) | 63.9 (+136) | 103 (+96.7) | 85.7 (+114) | tt | met on the schematic |
-| startup_banks_light: light-mode start-up of four banks on one VVSS: time until VVSS stays within 15 mV of its level | at most 200 | us | 143 (+57.4) | 158 (+41.8) | 101 (+99.1) | 143 (+57.4) | 109 (+91.4) | ss | met on the schematic |
-| startup_banks_level_deep: deep-mode start-up of four banks: the larger distance of the two copies from their reference over the last 20 us | at most 15 | mV | 1.1 (+13.9) | 1.02 (+14) | 0.634 (+14.4) | 1 (+14) | 0.937 (+14.1) | tt | met on the schematic |
-| startup_banks_level_light: light-mode start-up of four banks: the larger distance of the two copies from their reference over the last 20 us | at most 15 | mV | 0.733 (+14.3) | 1.03 (+14) | 0.165 (+14.8) | 0.925 (+14.1) | 0.325 (+14.7) | ss | met on the schematic |
+| Row | Limit | Unit | sf_bcs | ss_bcs | Worst at | Status |
+|---|---|---|---|---|---|---|
+| pm_deep_mismatch_passives: deep-mode phase margin, array as load, under mismatch with best-case passives, mean less three sigma | at least 45 | deg | 62.5 (+17.5) | 64.1 (+19.1) | sf_bcs | met on the schematic |
+| pm_light_mismatch_passives: light-mode phase margin, array as load, under mismatch with best-case passives, mean less three sigma | at least 45 | deg | 62.7 (+17.7) | 63.6 (+18.6) | sf_bcs | met on the schematic |
+
+Rows at tt, ss, ff, sf, fs, sf_bcs and ss_bcs:
+
+| Row | Limit | Unit | tt | ss | ff | sf | fs | sf_bcs | ss_bcs | Worst at | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pm_deep_banks: deep-mode phase margin, four banks on one VVSS as load | at least 45 | deg | 53.5 (+8.47) | 55.9 (+10.9) | 77.8 (+32.8) | 51.7 (+6.73) | 71.4 (+26.4) | 49.4 (+4.35) | 51.5 (+6.49) | sf_bcs | met on the schematic |
+| pm_light_banks: light-mode phase margin, four banks on one VVSS as load | at least 45 | deg | 58 (+13) | 55.2 (+10.2) | 80.8 (+35.8) | 52.2 (+7.18) | 77.4 (+32.4) | 49.8 (+4.77) | 50.7 (+5.66) | sf_bcs | met on the schematic |
+| startup_banks_deep: deep-mode start-up of four banks on one VVSS: time until VVSS stays within 15 mV of its level | at most 200 | us | 112 (+88.5) | 111 (+89.1) | 63.9 (+136) | 104 (+96.2) | 85.7 (+114) | 96.9 (+103) | 97 (+103) | tt | met on the schematic |
+| startup_banks_light: light-mode start-up of four banks on one VVSS: time until VVSS stays within 15 mV of its level | at most 200 | us | 143 (+57.3) | 159 (+41.3) | 101 (+99.1) | 143 (+56.9) | 109 (+91.4) | 132 (+67.7) | 136 (+63.7) | ss | met on the schematic |
+| startup_banks_level_deep: deep-mode start-up of four banks: the larger distance of the two copies from their reference over the last 20 us | at most 15 | mV | 1.1 (+13.9) | 1.02 (+14) | 0.634 (+14.4) | 1 (+14) | 0.937 (+14.1) | 0.991 (+14) | 1.02 (+14) | tt | met on the schematic |
+| startup_banks_level_light: light-mode start-up of four banks: the larger distance of the two copies from their reference over the last 20 us | at most 15 | mV | 0.733 (+14.3) | 1.04 (+14) | 0.165 (+14.8) | 0.925 (+14.1) | 0.325 (+14.7) | 0.92 (+14.1) | 0.901 (+14.1) | ss | met on the schematic |
 
 Rows at ss_1v32_70c, ff_1v08_70c, ff_1v32_0c, sf_1v32_0c, fs_1v32_70c, ff_wcs and ss_bcs:
 
 | Row | Limit | Unit | ss_1v32_70c | ff_1v08_70c | ff_1v32_0c | sf_1v32_0c | fs_1v32_70c | ff_wcs | ss_bcs | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | pm_deep_crossings: deep-mode phase margin, array as load, at the range crossings | at least 45 | deg | 71.1 (+26.1) | 77.6 (+32.6) | 67.4 (+22.4) | 68.4 (+23.4) | 75.1 (+30.1) | 80.1 (+35.1) | 68.2 (+23.2) | ff_1v32_0c | met on the schematic |
-| pm_light_crossings: light-mode phase margin, array as load, at the range crossings | at least 45 | deg | 71.6 (+26.6) | 79.8 (+34.8) | 70.8 (+25.8) | 69 (+24) | 78.2 (+33.2) | 81.9 (+36.9) | 67.9 (+22.9) | ss_bcs | met on the schematic |
+| pm_light_crossings: light-mode phase margin, array as load, at the range crossings | at least 45 | deg | 71.6 (+26.6) | 79.8 (+34.8) | 70.7 (+25.7) | 69 (+24) | 78.2 (+33.2) | 81.9 (+36.9) | 67.8 (+22.8) | ss_bcs | met on the schematic |
 | footer_ron_crossings: footer on-resistance with SLEEP low at the read current of 16 cells, at the range crossings | at most 60 | ohm | 31.8 (+28.2) | 35.1 (+24.9) | 18.4 (+41.6) | 22.9 (+37.1) | 25.6 (+34.4) | 23.9 (+36.1) | 45.4 (+14.6) | ss_bcs | met on the schematic |
 | footer_off_crossings: footer and clamp current into VVSS at the deep level with SLEEP high, at the range crossings | at most 10 | nA | 0.127 (+9.87) | 1.3 (+8.7) | 0.0444 (+9.96) | 0.00516 (+9.99) | 0.709 (+9.29) | 1.3 (+8.7) | 0.00262 (+10) | ff_1v08_70c | met on the schematic |
 
@@ -276,10 +290,10 @@ The regulator bias is shared by the whole bank, so its share per bit falls as th
 
 The regulator and the footer with its clamp are drawn. The array and the periphery are schematic with estimated wire loads and have no layout yet.
 
-![Layout of hb_regulator, 44.3 by 37.8 um, from build/layout/hb_regulator.gds.](datasheet/hb_regulator.png)
+![Layout of hb_regulator, 44.3 by 37.8 um, from /tmp/ci/hushbank/build/layout/hb_regulator.gds.](datasheet/hb_regulator.png)
 
-*Figure 5.* Layout of hb_regulator, 44.3 by 37.8 um, from build/layout/hb_regulator.gds.
+*Figure 5.* Layout of hb_regulator, 44.3 by 37.8 um, from /tmp/ci/hushbank/build/layout/hb_regulator.gds.
 
-![Layout of hb_footer, 29.1 by 12.7 um, from build/layout/hb_footer.gds.](datasheet/hb_footer.png)
+![Layout of hb_footer, 29.1 by 12.7 um, from /tmp/ci/hushbank/build/layout/hb_footer.gds.](datasheet/hb_footer.png)
 
-*Figure 6.* Layout of hb_footer, 29.1 by 12.7 um, from build/layout/hb_footer.gds.
+*Figure 6.* Layout of hb_footer, 29.1 by 12.7 um, from /tmp/ci/hushbank/build/layout/hb_footer.gds.
