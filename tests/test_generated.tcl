@@ -164,6 +164,21 @@ lumped_layout lumped_stability [file join $root benches stability_banks.sp] ""
 lumped_layout lumped_startup_a [file join $root benches startup_banks.sp] _a
 lumped_layout lumped_startup_b [file join $root benches startup_banks.sp] _b
 
+# Read the high and low nodes that a cell check's compose lines name, in order
+proc check_nodes {check} {
+    set nodes [dict create high {} low {}]
+    set side ""
+    foreach line $check {
+        regexp {^compose (high|low)_} $line -> side
+        if {[regexp {^(compose|\+) } $line]} {
+            foreach {whole node} [regexp -all -inline {v\(([^)]+)\)} $line] {
+                dict lappend nodes $side $node
+            }
+        }
+    }
+    return [list [dict get $nodes high] [dict get $nodes low]]
+}
+
 # Read the deep-mode cell check of the four-bank loop-gain deck and the nodes that it reads
 set check {}
 set highs {}
@@ -180,15 +195,7 @@ if {[file exists $deck]} {
     if {$start >= 0} {
         set check [lrange $lines $start [lsearch -exact -start $start $lines "end"]]
     }
-    set side ""
-    foreach line $check {
-        regexp {^compose (high|low)_} $line -> side
-        if {[regexp {^(compose|\+) } $line]} {
-            foreach {whole node} [regexp -all -inline {v\(([^)]+)\)} $line] {
-                lappend ${side}s $node
-            }
-        }
-    }
+    lassign [check_nodes $check] highs lows
 }
 
 # Run the cell check on nodes held by sources, high nodes at VDD and low nodes at VVSS
@@ -281,15 +288,7 @@ if {[file exists $deck]} {
     if {$start >= 0} {
         set final_check [lrange $lines $start [lsearch -exact -start $start $lines "end"]]
     }
-    set side ""
-    foreach line $final_check {
-        regexp {^compose (high|low)_} $line -> side
-        if {[regexp {^(compose|\+) } $line]} {
-            foreach {whole node} [regexp -all -inline {v\(([^)]+)\)} $line] {
-                lappend final_${side}s $node
-            }
-        }
-    }
+    lassign [check_nodes $final_check] final_highs final_lows
 }
 
 # Run the start-up check on nodes driven by ramps: high nodes rise from 0 V to VDD and low

@@ -1,6 +1,6 @@
 # Hushbank datasheet
 
-Written by scripts/datasheet.tcl from the sign-off runs hushbank (PASS), hb_footer (PASS), hb_regulator (PASS) and crossings (PASS) of signoff 1.6c in /tmp/ci/hushbank/build/signoff, the model sweeps in build/model/sweeps and the layouts in /tmp/ci/hushbank/build/layout.
+Written by scripts/datasheet.tcl from the sign-off runs hushbank (PASS), hb_footer (PASS), hb_regulator (PASS) and crossings (PASS) of signoff 1.6c in build/signoff, the model sweeps in build/model/sweeps and the layouts in build/layout.
 
 Hushbank is a 256-bit six-transistor SRAM macro, 16 words of 16 bits, on IHP SG13G2 for the always-on domain of a wearable chip. It keeps its data through long sleeps at a fraction of its standby current. When you request retention, a footer switch releases the array's virtual ground (VVSS), a nanoamp regulator holds VVSS at a light (0.20 V) or a deep (0.40 V) level taken from the chip's always-on reference, and the precharge devices let the bitlines float. The raised VVSS back-biases the NMOS devices of every cell and lowers their drain voltage, so the cells leak far less while the data is kept.
 
@@ -60,7 +60,7 @@ The supply range is 1.08 to 1.32 V and the temperature range 0 to 70 C. The rows
 
 ## Results
 
-The tables give, for every row, the worst figure at each corner with its margin to the limit in parentheses. A negative margin is a miss. The figures come from the sign-off run hushbank in /tmp/ci/hushbank/build/signoff, of which signoff's verdict is PASS. In its benches hb_footer and hb_regulator are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. signoff calls these rows "met on the schematic" because the configuration is of kind models. A row with no figures was not measured in this run.
+The tables give, for every row, the worst figure at each corner with its margin to the limit in parentheses. A negative margin is a miss. The figures come from the sign-off run hushbank in build/signoff, of which signoff's verdict is PASS. In its benches hb_footer and hb_regulator are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. signoff calls these rows "met on the schematic" because the configuration is of kind models. A row with no figures was not measured in this run.
 
 ### Rows of the specification
 
@@ -140,7 +140,7 @@ Rows of hb_regulator (extracted layout):
 
 ### Further corners
 
-The configuration crossings holds the project's own rows at corners that the macro's configuration leaves out, and the rows of a bank of four arrays on one VVSS. Its figures come from the sign-off run crossings in /tmp/ci/hushbank/build/signoff, of which signoff's verdict is PASS. In its benches hb_footer and hb_regulator are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. Its further corners are these:
+The configuration crossings holds the project's own rows at corners that the macro's configuration leaves out, and the rows of a bank of four arrays on one VVSS. Its figures come from the sign-off run crossings in build/signoff, of which signoff's verdict is PASS. In its benches hb_footer and hb_regulator are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. Its further corners are these:
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -201,7 +201,7 @@ Rows at tt_0c:
 
 ## Supply currents
 
-The table gives the current that each supply draws in the active state and in both retention modes. The figures come from the leakage bench of the sign-off runs in /tmp/ci/hushbank/build/signoff (ff and tt from hushbank, tt_0c from crossings). In these benches hb_footer and hb_regulator are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads.
+The table gives the current that each supply draws in the active state and in both retention modes. The figures come from the leakage bench of the sign-off runs in build/signoff (ff and tt from hushbank, tt_0c from crossings). In these benches hb_footer and hb_regulator are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads.
 
 In the active state the footer is closed, so the VDD current there is the unassisted standby current. The regulator stays biased in the active state. The VDDR current carries the 1 nA drawn out of IBIAS, so it is the whole regulator bias, and in deep retention the sum of VDD and VDDR is the figure that the deep_total row compares with the unassisted current. The periphery on VDDD (sense amplifiers, row decoder, read timing and sequencer) is not gated in retention, and its current is counted in neither the array current nor the regulator bias.
 
@@ -229,13 +229,13 @@ Figure 1 shows VVSS in the first retention window of the retention benches (reta
 
 Figures 2 and 3 give the regulator's loop gain, broken at its sense input, with the array in retention as its load. The phase margin rows above are measured from these curves at the unity-gain frequency.
 
-![Loop gain and phase in deep mode, every corner. Stability bench of the hushbank configuration, records in /tmp/ci/hushbank/build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.](datasheet/loop_deep.png)
+![Loop gain and phase in deep mode, every corner. Stability bench of the hushbank configuration, records in build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.](datasheet/loop_deep.png)
 
-*Figure 2.* Loop gain and phase in deep mode, every corner. Stability bench of the hushbank configuration, records in /tmp/ci/hushbank/build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.
+*Figure 2.* Loop gain and phase in deep mode, every corner. Stability bench of the hushbank configuration, records in build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.
 
-![Loop gain and phase in light mode, every corner. Stability bench of the hushbank configuration, records in /tmp/ci/hushbank/build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.](datasheet/loop_light.png)
+![Loop gain and phase in light mode, every corner. Stability bench of the hushbank configuration, records in build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.](datasheet/loop_light.png)
 
-*Figure 3.* Loop gain and phase in light mode, every corner. Stability bench of the hushbank configuration, records in /tmp/ci/hushbank/build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.
+*Figure 3.* Loop gain and phase in light mode, every corner. Stability bench of the hushbank configuration, records in build/signoff/hushbank/spec/stability, schematic with hb_footer and hb_regulator extracted.
 
 ## Current against temperature (model)
 
@@ -290,10 +290,10 @@ The regulator bias is shared by the whole bank, so its share per bit falls as th
 
 The regulator and the footer with its clamp are drawn. The array and the periphery are schematic with estimated wire loads and have no layout yet.
 
-![Layout of hb_regulator, 44.3 by 37.8 um, from /tmp/ci/hushbank/build/layout/hb_regulator.gds.](datasheet/hb_regulator.png)
+![Layout of hb_regulator, 44.3 by 37.8 um, from build/layout/hb_regulator.gds.](datasheet/hb_regulator.png)
 
-*Figure 5.* Layout of hb_regulator, 44.3 by 37.8 um, from /tmp/ci/hushbank/build/layout/hb_regulator.gds.
+*Figure 5.* Layout of hb_regulator, 44.3 by 37.8 um, from build/layout/hb_regulator.gds.
 
-![Layout of hb_footer, 29.1 by 12.7 um, from /tmp/ci/hushbank/build/layout/hb_footer.gds.](datasheet/hb_footer.png)
+![Layout of hb_footer, 29.1 by 12.7 um, from build/layout/hb_footer.gds.](datasheet/hb_footer.png)
 
-*Figure 6.* Layout of hb_footer, 29.1 by 12.7 um, from /tmp/ci/hushbank/build/layout/hb_footer.gds.
+*Figure 6.* Layout of hb_footer, 29.1 by 12.7 um, from build/layout/hb_footer.gds.
