@@ -164,6 +164,16 @@ lumped_layout lumped_stability [file join $root benches stability_banks.sp] ""
 lumped_layout lumped_startup_a [file join $root benches startup_banks.sp] _a
 lumped_layout lumped_startup_b [file join $root benches startup_banks.sp] _b
 
+# Write a case deck into the scratch folder and run it in ngspice
+proc run_deck {name lines} {
+    global scratch
+    set path [file join $scratch $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return [run_command ngspice -b $path]
+}
+
 # Read the high and low nodes that a cell check's compose lines name, in order
 proc check_nodes {check} {
     set nodes [dict create high {} low {}]
@@ -201,7 +211,7 @@ if {[file exists $deck]} {
 # Run the cell check on nodes held by sources, high nodes at VDD and low nodes at VVSS
 # unless a case moves them, and return ngspice's exit code and output
 proc cell_check {name moved {dropped ""}} {
-    global check highs lows scratch
+    global check highs lows
     set lines [list "* cell check case $name" "vsupply vdd 0 1.2" "vground vvss 0 0.4"]
     set index 0
     foreach node [concat $highs $lows] level [concat [lrepeat [llength $highs] 1.2] [lrepeat [llength $lows] 0.4]] {
@@ -213,11 +223,7 @@ proc cell_check {name moved {dropped ""}} {
         }
     }
     lappend lines ".control" "op" {*}$check ".endc" ".end"
-    set path [file join $scratch $name.sp]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
-    return [run_command ngspice -b $path]
+    return [run_deck $name $lines]
 }
 
 # Check a cell check's printed least split and its verdict against a known answer
@@ -294,7 +300,7 @@ if {[file exists $deck]} {
 # Run the start-up check on nodes driven by ramps: high nodes rise from 0 V to VDD and low
 # nodes to VVSS by 1 us, unless a case gives a node its own pwl, and return ngspice's result
 proc final_check {name moved} {
-    global final_check final_highs final_lows scratch
+    global final_check final_highs final_lows
     set lines [list "* start-up cell check case $name" "vsupply vdd_a 0 1.2" "vground vvss_a 0 0.4"]
     set index 0
     foreach node [concat $final_highs $final_lows] level [concat [lrepeat [llength $final_highs] 1.2] [lrepeat [llength $final_lows] 0.4]] {
@@ -305,11 +311,7 @@ proc final_check {name moved} {
         lappend lines "vcell[incr index] $node 0 $value"
     }
     lappend lines ".control" "tran 0.1u 2u" {*}$final_check ".endc" ".end"
-    set path [file join $scratch $name.sp]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
-    return [run_command ngspice -b $path]
+    return [run_deck $name $lines]
 }
 
 # Check the least split at the last point and the verdict against a known answer
