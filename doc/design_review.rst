@@ -147,6 +147,11 @@ The plan was reviewed twice before the circuits were drawn, each time by reading
      - medium
      - The start-up benches drive DEEP, DEEP_N, SLEEP and PRE_N through kit cells and converge at every locked corner and crossing, ss with best-case passives among them (doc/notes/metastable_power_up.rst). They and the hold bench judge every cell against its stored data and print the least split: the start-up benches both copies at the end of each mode, the hold bench every cell and the cell under test at the end of each settling window (least_split_deep_mv, least_split_light_mv). The crossings page gives each row's least and greatest figure at every corner from the run's spec/values.csv, so a corner that stops no longer hides the others.
      - startup and startup_banks at every corner and crossing, hold with its samples, doc/crossings.rst
+   * - R20
+     - The datasheet gave a clamp level with the bias lost, no clock phase for the wake, and no hold time for the latched inputs.
+     - medium
+     - Corrected text, and a 0.3 ns hold time.
+     - access, input_hold rows at ss and ff
    * - N5
      - CI's budget of 400 core-minutes and 60 minutes on 8 cores is twice the 200 core-minutes that let CI finish within its 120 minutes on a 2-core machine.
      - medium

@@ -21,6 +21,11 @@ set kit_bits 4096
 # Leakage runs of the supply current table, as run and corner
 set supply_corners {{hushbank ff} {hushbank tt} {crossings tt_0c}}
 
+# Time from RET falling to the first rising edge of CLK in the wake bench, and the
+# conditions of a row's figure that its wording leaves out
+set wake_first_edge_ns 7
+set row_conditions [dict create wake "with the first rising edge of CLK $wake_first_edge_ns ns after RET falls"]
+
 proc say {message} {
     puts "datasheet: $message"
     flush stdout
@@ -1103,11 +1108,16 @@ proc rows_of {run kinds} {
 
 # Table of rows, a column per corner
 proc row_table {rows columns} {
+    global row_conditions
     set lines {}
     lappend lines "| Row | Limit | Unit | [join $columns { | }] | Worst at | Status |"
     lappend lines "|---|---|---|[string repeat ---| [llength $columns]]---|---|"
     foreach row $rows {
-        set cells [list "[dict get $row name]: [dict get $row about]" [dict get $row limit] [dict get $row unit]]
+        set about [dict get $row about]
+        if {[dict exists $row_conditions [dict get $row name]]} {
+            append about ", [dict get $row_conditions [dict get $row name]]"
+        }
+        set cells [list "[dict get $row name]: $about" [dict get $row limit] [dict get $row unit]]
         foreach corner $columns {
             if {[dict exists $row corners $corner]} {
                 lassign [dict get $row corners $corner] value margin
@@ -1142,23 +1152,26 @@ set light_pct [worst_of hushbank light_current]
 set conditions [corner_conditions hushbank $current_corner]
 lappend md "Hushbank is a 256-bit six-transistor SRAM macro, 16 words of 16 bits, on IHP SG13G2 for the always-on domain of a wearable chip. It keeps its data through long sleeps at a fraction of its standby current. When you request retention, a footer switch releases the array's virtual ground (VVSS), a nanoamp regulator holds VVSS at a light (0.20 V) or a deep (0.40 V) level taken from the chip's always-on reference, and the precharge devices let the bitlines float. The raised VVSS back-biases the NMOS devices of every cell and lowers their drain voltage, so the cells leak far less while the data is kept." ""
 
+# Take the inputs' hold time from the limit of the access bench's hold row
+set input_hold_ns [figure_text [expr {[dict get [row_of hushbank input_hold_time] high] / 1000.0}]]
+
 lappend md "## Features" ""
 lappend md "- 16 words of 16 bits, one word per row, with a single read and write port on the rising edge of CLK (50 MHz nominal)"
 lappend md "- two retention modes that you select with MODE: light, for short naps with a fast wake, and deep, for long sleeps"
 lappend md "- array current in retention of [figure_text $deep_pct]% (deep) and [figure_text $light_pct]% (light) of the unassisted standby current at $conditions"
 lappend md "- regulator bias of [figure_text [worst_of hushbank bias]] nA at [place_text [dict get [row_of hushbank bias] place]], from a 1 nA reference current"
-lappend md "- read access of [figure_text [dict get $access_row worst]] ns at [corner_conditions hushbank $access_corner], and the first valid read [figure_text [worst_of hushbank wake]] ns after RET falls from deep retention"
-lappend md "- a clamp that keeps VVSS near 0.65 V if the regulator's bias or reference is lost, so the data survives at a higher current"
+lappend md "- read access of [figure_text [dict get $access_row worst]] ns at [corner_conditions hushbank $access_corner], and the first valid read [figure_text [worst_of hushbank wake]] ns after RET falls from deep retention, with the first rising edge of CLK $wake_first_edge_ns ns later. Each nanosecond more to that edge adds to it, up to one clock period"
+lappend md "- a clamp that limits VVSS if the reference is lost high, so the data survives"
 lappend md "- CLK may stop while RETAINED is high" ""
 
 lappend md "## Pins" ""
 lappend md "| Pin | Direction | Function |" "|---|---|---|"
-foreach {pin direction function} {
+foreach {pin direction function} [subst -nocommands {
     CLK input "clock, 50 MHz nominal. Accesses and the sequencer use its rising edge"
     RST_N input "asynchronous reset, active low. The macro returns to the active state and keeps its data"
-    "EN, WE" input "access enable and write enable, sampled at the rising edge of CLK"
-    "A\[3:0\]" input "word address"
-    "D\[15:0\]" input "write data"
+    "EN, WE" input "access enable and write enable, taken at the rising edge of CLK. They must stay stable for at least $input_hold_ns ns after it"
+    "A\[3:0\]" input "word address. It must stay stable for at least $input_hold_ns ns after the rising edge of CLK"
+    "D\[15:0\]" input "write data. It must stay stable for at least $input_hold_ns ns after the rising edge of CLK"
     "Q\[15:0\]" output "read data, valid an access time after the rising edge"
     RET input "retention request, asynchronous and synchronised inside"
     MODE input "1 selects deep retention and 0 light. It is sampled when entry starts"
@@ -1171,10 +1184,11 @@ foreach {pin direction function} {
     VDDR supply "regulator. Its current carries the IBIAS current and is the regulator bias"
     VDDD supply "sense amplifiers, row decoder, read timing and sequencer"
     VSS ground "substrate and every ground"
-} {
+}] {
     lappend md "| $pin | $direction | $function |"
 }
 lappend md "" "VDD, VDDR and VDDD are one rail on the chip. They are separate pins so that the array current and the regulator bias can be measured apart." ""
+lappend md "The hold time applies with CLK driven by a kit sg13g2_buf_2 and every input by a sg13g2_buf_1, as in every bench. The input latches close an inverter delay after CLK rises, so a slower CLK edge lengthens the hold time." ""
 
 lappend md "## Operation" ""
 lappend md "In the active state the footer holds VVSS at VSS, and you write and read words with EN, WE, A and D on the rising edge of CLK. Read data appears on Q within the access time." ""

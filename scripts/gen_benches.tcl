@@ -8,6 +8,14 @@ set rows 16
 set columns 16
 set full_word 0xFFFF
 
+# Time after a read edge at which the benches sample Q
+set read_sample 14e-9
+
+# Input change after each edge of the access bench's hold case, at the sources. The kit
+# buffers shift it at the pins, where input_hold_ps must stay within the stated hold time
+# at every corner that the hold rows run at.
+set hold_change 310e-12
+
 # Sequencer latency in clock edges, counted from the first edge after RET moves
 set entry_edges 5
 set exit_ready_edge 5
@@ -72,10 +80,12 @@ proc drive {pin time value} {
     lappend changes($pin) [list $time $value $phase]
 }
 
-# Set up an access for clock edge k, half a cycle ahead of it
-proc access {k write row word} {
+# Set up an access for clock edge k, half a cycle ahead of it unless a time is given
+proc access {k write row word {t ""}} {
     global period columns accesses
-    set t [expr {$k * $period}]
+    if {$t eq ""} {
+        set t [expr {$k * $period}]
+    }
     drive EN $t 1
     drive WE $t $write
     for {set i 0} {$i < 4} {incr i} {
@@ -89,10 +99,13 @@ proc access {k write row word} {
     lappend accesses [list $k $write $row $word]
 }
 
-proc idle {k} {
+proc idle {k {t ""}} {
     global period
-    drive EN [expr {$k * $period}] 0
-    drive WE [expr {$k * $period}] 0
+    if {$t eq ""} {
+        set t [expr {$k * $period}]
+    }
+    drive EN $t 0
+    drive WE $t 0
 }
 
 proc run_clock {first last} {
@@ -363,7 +376,7 @@ proc match_vector {file name word} {
 # Each pattern gets a deck of its own, so that each run takes half the time of one that
 # retains both, and the two runs of a corner share the cores.
 proc write_retain {path mode inverse} {
-    global period rows columns retention_time entry_edges exit_ready_edge
+    global period rows columns retention_time entry_edges exit_ready_edge read_sample
     stimulus_reset
     set level [expr {$mode eq "deep" ? "vrefd" : "vrefl"}]
 
@@ -438,7 +451,7 @@ proc write_retain {path mode inverse} {
     set index 0
     foreach read $expected_reads {
         lassign $read edge_k row word
-        set t [expr {[rise_time $edge_k] + 14e-9}]
+        set t [expr {[rise_time $edge_k] + $read_sample}]
         puts $file "meas tran m$index find match_even at=[fmt $t]"
         if {$word == $reference_word} {
             lappend terms "(16-m$index)"
@@ -571,9 +584,36 @@ proc write_leakage {path} {
     close_deck $file $path [expr {$t_ret + 1e-6}] {i(vvdd) i(vvddr) i(vvddd) v(xdut.vvss) v(xdut.bl0)}
 }
 
-# Read access bench: the far cell read in the cycle after a write flipped it, once each way
+# Two-argument function applied over a list, because ngspice's max and min of more
+# than two arguments return neither extreme
+proc nested {function names} {
+    set expression [lindex $names end]
+    foreach name [lreverse [lrange $names 0 end-1]] {
+        set expression "$function\($name, $expression\)"
+    }
+    return $expression
+}
+
+# Bits of Q that differ from the word of a row at a time, as the measure errors_rowN
+proc read_errors {file row word t} {
+    global columns
+    set terms {}
+    for {set c 0} {$c < $columns} {incr c} {
+        puts $file ".meas tran row${row}_q$c find v(q$c) at=[fmt $t]"
+        lappend terms [expr {($word >> $c) & 1 ? "(row${row}_q$c < vdd/2)" : "(row${row}_q$c > vdd/2)"}]
+    }
+    set lines {}
+    for {set c 0} {$c < $columns} {incr c 4} {
+        lappend lines [join [lrange $terms $c [expr {$c + 3}]] " + "]
+    }
+    puts $file ".meas tran errors_row$row param='[join $lines "\n+ + "]'"
+}
+
+# Read access bench: the far cell read in the cycle after a write flipped it, once each way.
+# Then the input hold case: A, D, EN and WE change hold_change after the edges of two writes,
+# two reads and an idle edge, and both written words are read back.
 proc write_access {path} {
-    global period full_word
+    global period columns full_word hold_change read_sample
     stimulus_reset
     phase reset
     drive RST_N [expr {2 * $period}] 1
@@ -582,8 +622,25 @@ proc write_access {path} {
     access 3 0 15 0
     access 4 1 0 0
     access 5 0 0 0
-    idle 6
-    run_clock 2 5
+
+    # Write rows 5 and 10, read row 5, idle with WE high, then read row 10
+    phase hold
+    access 6 1 5 $full_word
+    access 7 1 10 0 [expr {[rise_time 6] + $hold_change}]
+    set t [expr {[rise_time 7] + $hold_change}]
+    access 8 0 5 0 $t
+    for {set c 0} {$c < $columns} {incr c} {
+        drive D$c $t 1
+    }
+    set t [expr {[rise_time 8] + $hold_change}]
+    drive EN $t 0
+    drive WE $t 1
+    for {set i 0} {$i < 4} {incr i} {
+        drive A$i $t [expr {(10 >> $i) & 1}]
+    }
+    access 10 0 10 0 [expr {[rise_time 9] + $hold_change}]
+    idle 11
+    run_clock 2 10
 
     set file [open_deck $path "Hushbank read access, far cell, through the footer"]
     set rise_at [fmt [expr {[rise_time 3] - 1e-9}]]
@@ -599,7 +656,26 @@ proc write_access {path} {
     puts $file ".meas tran bounce_rise max v(xdut.vvss) from=$rise_at to=$rise_end"
     puts $file ".meas tran bounce_fall max v(xdut.vvss) from=$fall_at to=$fall_end"
     puts $file ".meas tran vvss_bounce_mv param='1000*max(bounce_rise, bounce_fall)'"
-    close_deck $file $path [rise_time 6] {v(clk) v(q15) v(xdut.bl15) v(xdut.blb15) v(xdut.sae) v(xdut.vvss)}
+    puts $file ""
+    puts $file "* input hold case: the latest input change after each edge, and the words read back"
+    set skews {}
+    foreach {k pins} {6 {a0 d0} 7 {a0 d0 we} 8 {a0 en we} 9 {en we}} {
+        set from [fmt [expr {[rise_time $k] - 1e-9}]]
+        foreach pin $pins {
+            puts $file ".meas tran skew_${pin}_$k trig v(clk) val='vdd/2' td=$from rise=1 targ v($pin) val='vdd/2' td=$from cross=1"
+            lappend skews skew_${pin}_$k
+        }
+    }
+    puts $file ".meas tran input_hold_ps param='1e12*[nested max $skews]'"
+    read_errors $file 5 $full_word [expr {[rise_time 8] + $read_sample}]
+    read_errors $file 10 0 [expr {[rise_time 10] + $read_sample}]
+    puts $file ".meas tran hold_errors param='errors_row5 + errors_row10'"
+    set saved {}
+    for {set c 0} {$c < $columns} {incr c} {
+        lappend saved v(q$c)
+    }
+    lappend saved v(clk) v(a0) v(d0) v(en) v(we) v(xdut.bl15) v(xdut.blb15) v(xdut.sae) v(xdut.vvss)
+    close_deck $file $path [rise_time 11] $saved
 }
 
 # Wake bench: deep retention with the clock stopped, then the first read after READY

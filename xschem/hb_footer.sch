@@ -42,4 +42,4 @@ C {lab_pin.sym} -380 120 0 1 {name=l13 lab=VVSS}
 C {lab_pin.sym} -420 150 0 0 {name=l14 lab=VVSS}
 C {lab_pin.sym} -380 180 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -380 150 0 1 {name=l16 lab=VSS}
-T {holds VVSS near 0.65 V if the regulator loses its bias} -290 130 0 0 0.2 0.2 {}
+T {limits VVSS if the reference is lost high} -290 130 0 0 0.2 0.2 {}

@@ -43,7 +43,7 @@ Every figure below comes from the `signoff run` of CI on 8 cores, on a clean clo
 | deep hold margin, mean minus 3 sigma of 30 samples | 60 mV | 189 mV | fs, 0 C (worst) |
 | regulator phase margin, deep and light, array as load | 45 degrees | 68.4 and 68.7 degrees | tt and sf (worst) |
 | regulator start-up, deep and light | 200 us | 102 us and 150 us | ss (worst) |
-| wake from deep retention to valid read data | 200 ns | 109 ns | ss |
+| wake from deep retention to valid read data, with the first rising edge of CLK 7 ns after RET falls | 200 ns | 109 ns | ss |
 | deep-mode array current, real-number model against transistors | 20% | 1.05% | sf (worst) |
 | sequencer bench around the model, failed checks | 0 | 0 | once |
 | sequencer setup and hold slack, routed, 5% derate | 0 ns | 8.04 ns and 0.118 ns | own slow and fast corners |
@@ -143,8 +143,8 @@ The whole CI run took 50 minutes, the sign-off 49.5 of them (hushbank 43 minutes
 |---|---|---|
 | CLK | input | clock, 50 MHz nominal, rising edge |
 | RST_N | input | asynchronous reset, active low. The macro goes to the active state and keeps its data |
-| EN, WE | input | access enable and write enable, sampled at the rising edge |
-| A[3:0], D[15:0] | input | word address and write data |
+| EN, WE | input | access enable and write enable, taken at the rising edge. They must stay stable for at least 0.3 ns after it |
+| A[3:0], D[15:0] | input | word address and write data. They must stay stable for at least 0.3 ns after the rising edge of CLK |
 | Q[15:0] | output | read data, valid an access time after the rising edge |
 | RET | input | retention request, asynchronous, synchronised inside |
 | MODE | input | 1 selects deep retention, 0 light, sampled when entry starts |
@@ -157,11 +157,13 @@ The whole CI run took 50 minutes, the sign-off 49.5 of them (hushbank 43 minutes
 | VDDD | supply | sense amplifiers, decoder, read timing and sequencer |
 | VSS | ground | substrate and every ground |
 
+The hold time applies with CLK driven by a kit sg13g2_buf_2 and every input by a sg13g2_buf_1, as in every bench. The input latches close an inverter delay after CLK rises, so a slower CLK edge lengthens the hold time.
+
 ## Operation
 
 Entry starts at the first rising edge after the synchronised RET is high and no access is pending. READY falls on the third edge after RET rises, and on the fifth the footer opens, the precharge turns off and RETAINED rises. VVSS then rises on the array's own leakage and the bleed until the regulator catches it at the level that MODE selected. The controller may stop CLK once RETAINED is high.
 
-Exit needs a running clock. RETAINED falls and the footer closes on the third edge after RET falls, and READY rises on the fifth, after the bitlines are back at VDD. A reset in any state returns the macro to the active state without losing data.
+Exit needs a running clock. RETAINED falls and the footer closes on the third edge after RET falls, and READY rises on the fifth, after the bitlines are back at VDD. The first read is taken on the sixth edge, so the wake lasts from RET falling to the first rising edge, plus five clock periods and the access time. A reset in any state returns the macro to the active state without losing data.
 
 ## Model
 

@@ -10,8 +10,8 @@ Hushbank is a 256-bit six-transistor SRAM macro, 16 words of 16 bits, on IHP SG1
 - two retention modes that you select with MODE: light, for short naps with a fast wake, and deep, for long sleeps
 - array current in retention of 11.5% (deep) and 23.9% (light) of the unassisted standby current at ff, 1.32 V, 70 C
 - regulator bias of 14.2 nA at tt, from a 1 nA reference current
-- read access of 1.77 ns at ss, 1.08 V, 0 C, and the first valid read 109 ns after RET falls from deep retention
-- a clamp that keeps VVSS near 0.65 V if the regulator's bias or reference is lost, so the data survives at a higher current
+- read access of 1.77 ns at ss, 1.08 V, 0 C, and the first valid read 109 ns after RET falls from deep retention, with the first rising edge of CLK 7 ns later. Each nanosecond more to that edge adds to it, up to one clock period
+- a clamp that limits VVSS if the reference is lost high, so the data survives
 - CLK may stop while RETAINED is high
 
 ## Pins
@@ -20,9 +20,9 @@ Hushbank is a 256-bit six-transistor SRAM macro, 16 words of 16 bits, on IHP SG1
 |---|---|---|
 | CLK | input | clock, 50 MHz nominal. Accesses and the sequencer use its rising edge |
 | RST_N | input | asynchronous reset, active low. The macro returns to the active state and keeps its data |
-| EN, WE | input | access enable and write enable, sampled at the rising edge of CLK |
-| A[3:0] | input | word address |
-| D[15:0] | input | write data |
+| EN, WE | input | access enable and write enable, taken at the rising edge of CLK. They must stay stable for at least 0.3 ns after it |
+| A[3:0] | input | word address. It must stay stable for at least 0.3 ns after the rising edge of CLK |
+| D[15:0] | input | write data. It must stay stable for at least 0.3 ns after the rising edge of CLK |
 | Q[15:0] | output | read data, valid an access time after the rising edge |
 | RET | input | retention request, asynchronous and synchronised inside |
 | MODE | input | 1 selects deep retention and 0 light. It is sampled when entry starts |
@@ -37,6 +37,8 @@ Hushbank is a 256-bit six-transistor SRAM macro, 16 words of 16 bits, on IHP SG1
 | VSS | ground | substrate and every ground |
 
 VDD, VDDR and VDDD are one rail on the chip. They are separate pins so that the array current and the regulator bias can be measured apart.
+
+The hold time applies with CLK driven by a kit sg13g2_buf_2 and every input by a sg13g2_buf_1, as in every bench. The input latches close an inverter delay after CLK rises, so a slower CLK edge lengthens the hold time.
 
 ## Operation
 
@@ -86,7 +88,7 @@ The tables give, for every row, the worst figure at each corner with its margin 
 | pm_light: regulator loop phase margin in light mode, with the array's leakage as load | at least 45 | deg | 69.4 (+24.4) | 70.9 (+25.9) | 80.3 (+35.3) | 68.7 (+23.7) | 77.2 (+32.2) | sf | met on the schematic |
 | startup_deep: regulator start-up in deep mode: time until the virtual ground stays within 15 mV of its level | at most 200 | us | 89.2 (+111) | 102 (+98) | 70.9 (+129) | 92.9 (+107) | 92 (+108) | ss | met on the schematic |
 | startup_light: regulator start-up in light mode: time until the virtual ground stays within 15 mV of its level | at most 200 | us | 131 (+69.2) | 151 (+49.4) | 82.8 (+117) | 133 (+67.4) | 94.7 (+105) | ss | met on the schematic |
-| wake: from the retention request's release to the first valid read data, deep mode | at most 200 | ns |  | 109 (+91) |  |  |  | ss | met on the schematic |
+| wake: from the retention request's release to the first valid read data, deep mode, with the first rising edge of CLK 7 ns after RET falls | at most 200 | ns |  | 109 (+91) |  |  |  | ss | met on the schematic |
 | model_deep_current: deep-mode array current of the real-number model against the transistors | at most 20 | % | 0.625 (+19.4) | 0.316 (+19.7) | 0.069 (+19.9) | 1.05 (+18.9) | 0.04 (+20) | sf | met on the schematic |
 | sequencer_bench: self-checking sequencer bench around the macro model: failed checks | at most 0 |  | 0 (0) |  |  |  |  | tt | met |
 | sequencer_reset: reset test in Icarus: outputs that are unknown after reset | at most 0 |  | 0 (0) |  |  |  |  | tt | met |
