@@ -65,6 +65,8 @@ The project's own rows in the same run:
 | sense amplifier offset, sigma of 30 samples | 40 mV | 15.8 mV | ff (worst) |
 | bitline split at SAE less the offset, every sample | 100 mV | 283 mV | sf (worst) |
 
+The input hold rows came after that run. In the CI run of commit 9ff13bf on a clean clone, on the schematic, the access bench's hold case read both words back with no wrong bit at ss and ff, with the latest change of A, D, EN or WE 261 ps (ss) and 284 ps (ff) after the rising edge of CLK at the pins, within the stated 0.3 ns. In scratch copies of the deck with earlier changes, run with `signoff sim` on the schematic at ss and recorded in the message of commit 9ff13bf, inputs that changed up to 0.22 ns after the edge wrote wrong words and those from 0.23 ns on did not, so the stated hold time keeps about 0.07 ns of margin at ss.
+
 The drawn blocks are signed off alone in their own configurations, with zero DRC errors and an LVS match, on the extracted netlist:
 
 | Block | Row | Limit | Result | Corner |
@@ -89,7 +91,7 @@ The corners that the locked file leaves out are judged in signoff/crossings.toml
 
 `make rules` finds no LU.b violation and no metal space violation in either layout. Four planted faults are caught: the regulator's reference select wired to the wrong levels (startup_level_deep, 201 mV), RETAINED raised an edge before the footer opens (sequencer_bench, 23 failed checks), the bitcell pull-ups placed as thin-oxide devices at minimum size (deep_current 34.6% on the transistors and model_deep_share 35.9% on the model), and the footer's gate via left out (LVS of hb_footer). The deep-mode stretch row is met with thick-oxide pull-ups (11.5% against 15%). The bias stretch row is not (14.2 nA against 10 nA), because the four-bank phase margin and the start-up from the clamp level hold the bleed near 11 nA. doc/notes/stretch_rows.rst records the estimate and three attempts, and signoff/pending lists it. The four banks are one bank in full and the three beside it as a lumped transistor load, which gives the same phase margin within 0.01 degree and the same start-up within 0.1 us as four full banks at tt (doc/notes/four_bank_time_out.rst). Four banks at sf with best-case passives keep 4.4 degrees of phase margin over the limit, the least of any row of the regulator. doc/crossings.rst gives every row of both crossing configurations, with each row's figure at every corner. doc/datasheet.md gives every row at every corner with its margin, the supply currents and the model's currents against temperature. It was written from the CI run above and from `make model-sweeps`.
 
-The access bench also prints the bitline split when SAE fires (1002 mV at ss) and the VVSS bounce during the read (17 mV at ss, budget 30 mV). The leakage bench prints the current of every supply and the bitline drift over its averaging window (under 1 mV in both modes at ff and tt).
+The access bench also prints the bitline split when SAE fires (1002 mV at ss) and the VVSS bounce during the read (17 mV at ss, budget 30 mV). The leakage bench prints the current of every supply and the bitline drift over its averaging window (under 1 mV in both modes at ff and tt). At ff, where only the hold rows run it, the access bench prints access_ns = 100.8 ns, because the sense enable pulses after a write and Q moves before the read edge (doc/notes/sense_enable_after_write.rst). No row judges the access time at ff, and signoff/pending lists the fault.
 
 ### Supply currents
 
@@ -136,6 +138,8 @@ Times are the wall-clock time of each run in the CI run of commit 25cb43e on a c
 | make retain | retain_deep and retain_deep_inverse at tt | 2 | 11.9 and 9.8 min | 21.7 |
 
 The whole CI run took 50 minutes, the sign-off 49.5 of them (hushbank 43 minutes of rows and 7 of planted faults), and the simulations about 422 core-minutes: 400 in the sign-off and 22 in `make retain`. The longest run took 11.9 minutes, 40% of its 30-minute time-out. The total is still over the 200 core-minutes that let CI finish within its time on a 2-core machine, so ci_run_time stands in signoff/pending with it. doc/notes/ci_run_time.rst records each change and what it saved, and doc/notes/retain_run_time.rst what was tried on the retention runs.
+
+The CI run of commit 9ff13bf, which adds the access bench at ff for the hold rows, took 64 minutes on the same kind of 8-core machine running nothing else, and its simulations about 527 core-minutes (502 in the sign-off, 25 in `make retain`). Its longest run, retain_deep at ss, took 15.6 minutes, 52% of its time-out. The benches it shares with the run of 25cb43e took a fifth to a third longer (hold 96 core-minutes against 82, the retention runs 230 against 179), and one stability run at tt took 9 s alone on that machine the same day, against 6 to 8 s under load in the run of 25cb43e, so most of the rise is the machine's speed. The access bench took 6.5 core-minutes at ss and ff.
 
 ## Pins
 
