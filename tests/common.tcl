@@ -45,6 +45,16 @@ proc read_text {path} {
     return $text
 }
 
+# Write a case deck into the scratch folder and run it in ngspice
+proc run_deck {name lines} {
+    global scratch
+    set path [file join $scratch $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return [run_command ngspice -b $path]
+}
+
 proc pass {name} {
     puts "ok $name"
 }

@@ -42,7 +42,7 @@ proc crossing_source {name node times} {
 
 # Write and run a case: pin changes in ps after each edge, and the Q bits read low at each sample
 proc hold_case {name changes low_bits {dropped ""}} {
-    global scratch measures edges samples
+    global measures edges samples
     set lines [list "* input hold case $name" ".param vdd=1.2"]
     lappend lines {*}[crossing_source clk clk [concat $edges [lmap t $edges {expr {$t + 10e-9}}]]]
     foreach pin {a0 d0 we en} {
@@ -64,11 +64,7 @@ proc hold_case {name changes low_bits {dropped ""}} {
         lappend lines "vq$c q$c 0 pwl([join $points " "])" "rq$c q$c 0 1meg"
     }
     lappend lines {*}$measures ".tran 10p 230n 0 10p" ".end"
-    set path [file join $scratch $name.sp]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
-    return [run_command ngspice -b $path]
+    return [run_deck $name $lines]
 }
 
 proc measured {output name} {

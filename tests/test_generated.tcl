@@ -164,16 +164,6 @@ lumped_layout lumped_stability [file join $root benches stability_banks.sp] ""
 lumped_layout lumped_startup_a [file join $root benches startup_banks.sp] _a
 lumped_layout lumped_startup_b [file join $root benches startup_banks.sp] _b
 
-# Write a case deck into the scratch folder and run it in ngspice
-proc run_deck {name lines} {
-    global scratch
-    set path [file join $scratch $name.sp]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
-    return [run_command ngspice -b $path]
-}
-
 # Read the high and low nodes that a cell check's compose lines name, in order
 proc check_nodes {check} {
     set nodes [dict create high {} low {}]
